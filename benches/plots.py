@@ -1,0 +1,82 @@
+#!/usr/bin/env python3
+"""Datasheet plots from the files a signoff run leaves: python3 benches/plots.py [RUN_FOLDER]"""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+import measure
+
+RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/frovane/spec")
+OUT = Path("doc/img")
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
+
+
+def save(figure, name, source):
+    figure.text(0.99, 0.01, f"schematic, {source}", ha="right", va="bottom", fontsize=7, color="0.4")
+    figure.tight_layout()
+    figure.savefig(OUT / name, dpi=90)
+    plt.close(figure)
+
+
+def sparam_plot():
+    figure, axes = plt.subplots(figsize=(6, 3.6))
+    for corner in CORNERS:
+        path = RUN / "sparam" / corner / "sparam.txt"
+        if not path.exists():
+            continue
+        vectors = measure.read_wrdata(path)
+        frequency = measure.scale(vectors, "frequency")
+        band = (frequency >= 0.5e9) & (frequency <= 6e9)
+        s21 = measure.vector(vectors, "s_2_1", complex_valued=True)
+        s11 = measure.vector(vectors, "s_1_1", complex_valued=True)
+        line, = axes.plot(frequency[band] / 1e9, 20 * np.log10(np.abs(s21[band])), label=f"S21 {corner}")
+        axes.plot(frequency[band] / 1e9, 20 * np.log10(np.abs(s11[band])), "--", color=line.get_color(), label=f"S11 {corner}")
+    axes.axhline(10, color="0.5", lw=0.8)
+    axes.axhline(-7, color="0.5", lw=0.8)
+    axes.axvspan(1, 5, color="0.9", zorder=0)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("dB")
+    axes.legend(fontsize=6, ncol=2)
+    save(figure, "sparam.png", "bench sparam at the reset code")
+
+
+def noise_plot():
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        path = RUN / "func" / corner / "noise.txt"
+        if not path.exists():
+            continue
+        vectors = measure.read_wrdata(path)
+        frequency = measure.scale(vectors, "frequency")
+        inoise = measure.vector(vectors, "inoise_spectrum", complex_valued=False)
+        axes.plot(frequency / 1e9, measure.noise_figure_db(inoise), label=corner)
+    axes.axhline(5, color="0.5", lw=0.8)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("NF (dB)")
+    axes.legend(fontsize=7)
+    save(figure, "nf.png", "bench func at the latched code")
+
+
+def code_plot():
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for folder in sorted((RUN / "trim").glob("*")):
+        path = folder / "nf_by_code.txt"
+        if path.exists():
+            codes, values = np.loadtxt(path, unpack=True)
+            axes.plot(codes, values, marker=".", label=folder.name)
+    axes.set_xlabel("code")
+    axes.set_ylabel("NF at 2.4 GHz (dB)")
+    axes.legend(fontsize=6, ncol=2)
+    save(figure, "nf_code.png", "bench trim, mismatch samples")
+
+
+if __name__ == "__main__":
+    OUT.mkdir(parents=True, exist_ok=True)
+    sparam_plot()
+    noise_plot()
+    code_plot()

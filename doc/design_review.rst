@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each row below is a case that failed the plan, what was changed, and the run that covers it now. Rows 13 to 15 came from a second reading of the plan and the specification. Where a run is named, its figures are in `Records of this revision`_.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 12 30 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - 1
+     - Feedforward and combiner inverters biased by VGS,n + VSG,p = vdd run from 50 uA at ss_cold to 4 mA at ff_cold, so the cancelling code leaves the DAC range at both ends.
+     - blocks function, trim, nf
+     - No stage is biased from the supply. nMOS gates take constant-gm mirror voltages (bff, bcomb, bcs), and the pMOS gates of the feedforward inverter and of the combiner and CS stage are set by resistive or amplified DC feedback.
+     - func and trim at ss_cold and ff_cold
+   * - 2
+     - The common-gate pair has no DC path at x but through itself. With the gates on the rails it sits 60 mV below threshold at ss_cold and S11 falls to about -1 dB.
+     - blocks s11, gain, nf at ss_cold
+     - A replica stack in the bias cell (diode nMOS over diode pMOS with tied sources, fed by 19 uA of constant-gm current) sets bcgn and bcgp. The nMOS of the pair and its replica use L = 0.25 um, whose lower threshold frees about 90 mV of the stack at ss_cold.
+     - sparam at ss_cold, and the operating point recorded below
+   * - 3
+     - The constant-gm current rises with temperature and RD tracks the bias resistor, so an RD sized at ss_cold puts both common-gate devices in triode at ss_hot.
+     - blocks s11, gain, nf at ss_hot
+     - RD is 500 ohm with 0.16 mA at tt. The drops stay under 0.1 V at every corner (dn at 1.03 V and dp at 48 mV at ss_hot).
+     - sparam and func at ss_hot
+   * - 4
+     - With RD near 1 kohm two -30 dBm tones put 0.2 V on dn, beyond the devices' VDS margin at ss_cold, and IIP3 falls near -24 dBm.
+     - blocks iip3 at ss_cold
+     - RD of 500 ohm, drain gain under 5.
+     - iip3 at every corner
+   * - 5
+     - RD of 1 kohm with 40 to 55 fF on the drains puts the drain poles at 3 to 4 GHz and NF at ss_hot near 5.6 dB at 5 GHz.
+     - blocks nf at 5 GHz
+     - RD of 500 ohm. The drain node still carries about 65 fF (the combiner gate through its coupling capacitor, the tap and the pair's own drain), so its pole sits near 5.7 GHz, not at 10 GHz as planned. This stays open with the gain and nf rows.
+     - sparam gain at 5 GHz, func nf_max_db
+   * - 6
+     - A weak-inversion combiner has an input IP3 near 80 mV, which puts IIP3 near -29 dBm at ss_cold.
+     - blocks iip3
+     - The combiner nMOS runs at 2 mA in strong inversion from the bcomb mirror.
+     - iip3 at every corner
+   * - 7
+     - The lowest-NF code is not the cancelling code, and with the planned noise split NF fell across the whole DAC range.
+     - blocks trim
+     - Kept as a finding of this revision too: NF at 2.4 GHz falls monotonically over the 16 codes at tt, so the lowest-NF code is 15 and the DAC range does not contain a minimum. Open with the trim row.
+     - trim at every corner with mismatch; NF against code recorded below
+   * - 8
+     - The search returns the floor of the balance, so a balance placed exactly on the lowest-NF code gives one code low for any negative offset.
+     - costs margin
+     - The tap ratio is to place the balance half a code above the lowest-NF code. With the lowest-NF code at the top of the range this placement is not possible in this revision (row 7).
+     - trim with mismatch
+   * - 9
+     - One code moves the detector input by about 1.5 mV, below the 5.5 mV sigma of the detector pair and comparator offset.
+     - blocks trim
+     - An auto-zero phase: tap_mux puts both detectors on the y tap while the comparator, four auto-zeroed preamplifier stages ahead of a StrongARM latch, stores their difference and its own offsets.
+     - trim with five mismatch samples at every corner
+   * - 10
+     - A bench that reads the code after a search that never finished, or a measure that failed and kept an old value, could pass nf and trim with no search at all. Equal mismatch in the trim command's two decks was assumed.
+     - blocks honesty of nf, trim
+     - func and trim print done and fail, and func prints its figures only when done is 1 and fail is 0. Both trim decks print the DAC current at code 8, and the command fails if they differ by more than 1 %.
+     - func and trim; the run with test_en held low, below
+   * - 11
+     - Five decisions in 0.8 us leave half a cycle to settle a four-code step, so a balance at 4.2 latches 3.
+     - costs margin
+     - Two cycles a decision, with the strobe 100 ns after the code moves. The detector RC is 20 ns and the CS bias filter 10 ns.
+     - func search at tt, with the detector difference at each strobe, below
+   * - 12
+     - Faults rerunning their rows at every corner pushed CI to 69 minutes on two cores.
+     - costs margin
+     - One search at each corner serves the function and noise rows (bench func). Faults are to sit on short rows.
+     - the duration printed at the end of .ci/run
+   * - 13
+     - The noise figure had no reference temperature. With the source resistor at the circuit temperature, a bench that prints 5.0 dB at ss_hot (378 K) hides 5.8 dB against a 290 K source.
+     - blocks nf at ss_hot
+     - The source and load resistors of every noise deck are noiseless, and NF = 1 + inoise^2 / (4 k 290 K Rs) at every corner, from the input-referred noise of the amplifier alone.
+     - tests/test_measure.py (a noisy 50 ohm resistor at 105 C reads 3.62 dB); func nf at ss_hot
+   * - 14
+     - g(y) was taken as constant over the code. The CS and combiner devices' output conductance follows their current, so v(y)/v(dn) can fall as the code rises and the search runs to an end code.
+     - blocks trim
+     - The case held. A fixed 210 ohm load at y and an amplified DC loop that holds y at half the supply (so the CS devices keep their VDS) make v(y)/v(dn) rise monotonically over the codes at tt, but only by 0.4 dB in all. Without the loop it rose and then fell between codes. The required monotonic rise of the detector difference at every corner is not checked by a row yet and stands on the pending list.
+     - the NF and ratio sweep recorded below; pending
+   * - 15
+     - Reading the result by scan shifted zeros through the live register, so the amplifier was left at code 0 after a read.
+     - blocks trim in production
+     - The scan chain is a shadow copy of {done, fail, code}. Shifting never touches the live bits, and a separate scan_load copies the shadow into them.
+     - tests/logic/trim_ctrl_tb.sv (a read with scan_in low leaves code, done and fail unchanged)
+
+Records of this revision
+------------------------
+
+Every figure here is from the schematic, in the sign-off run of this revision (`signoff run signoff/frovane.toml`) unless another run is named.
+
+NF against code (row 7)
+   From bench trim at tt, mismatch sample 1. NF at 2.4 GHz falls monotonically from 5.80 dB at code 0 to 5.46 dB at code 15, 0.02 to 0.04 dB a code, so the lowest-NF code is 15, at the top of the range. The curve is flat enough that codes 12 to 15 lie within 0.05 dB of each other. The other samples at tt and the other corners have the same shape (build/signoff/frovane/spec/trim/\*/nf_by_code.txt).
+
+Common-gate stack at ss_cold (row 2)
+   From bench sparam at ss_cold: x at 0.575 V, gn and bcgn at 1.046 V, gp at 0.022 V, dn at 1.051 V and dp at 0.029 V, with 54 uA in the pair against 188 uA at tt. The replica's current source keeps only 34 mV on a 1.08 V supply, so the pair is starved at ss_cold, although S11 there is -8.7 dB and meets its row.
+
+Search with test_en held low (row 10)
+   IDLE_RECORD
+
+Detector difference at each strobe (row 11)
+   From bench func at tt. The controller tried codes 8, 4, 6 and 7 and ran its range check at 6, and the detector difference (dn detector less y detector) at the five strobes was -0.738, -0.877, -0.814, -0.764 and -0.811 mV. That is 0.035 mV a code, and the comparator's decisions put the balance between codes 6 and 7. The search latched code 6 with done 1 and fail 0, and the tone gain at that code was 10.78 dB.

@@ -1,0 +1,17 @@
+* Test-mode sense block
+.subckt sense dn y az clk q bdet vdd vss
+
+* taps
+XCTDN dn tdn cap_cmim w=5.95u l=5.95u ; dn tap, 54 fF, adds 11 fF to dn
+XCTY y ty cap_cmim w=4.04u l=4.04u ; y tap, 25 fF, balance near code 8 at tt
+
+* detector input bias
+XRTDN tdn vss vss rppd w=0.5u l=78u ; 40 kohm to 0 V, under 0.1 % loss at 2.4 GHz
+XRTY ty vss vss rppd w=0.5u l=78u ; same for the y tap
+
+XMUX tdn ty az ina vdd vss tap_mux
+XDETA ina outa bdet vdd vss detector
+XDETB ty outb bdet vdd vss detector
+XCMP outa outb clk az q bdet vdd vss comparator
+
+.ends sense

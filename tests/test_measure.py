@@ -1,0 +1,296 @@
+"""Tests of the bench post-processing in benches/measure.py."""
+
+import math
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+SCRIPT = ROOT / "benches" / "measure.py"
+sys.path.insert(0, str(SCRIPT.parent))
+
+import measure  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+
+
+# Helpers
+
+def write_wrdata(path, columns):
+    """Write columns in the layout of wrdata with wr_singlescale and wr_vecnames."""
+    names, values = [], []
+    for name, column in columns.items():
+        column = np.asarray(column)
+        if np.iscomplexobj(column):
+            names += [name, name]
+            values += [column.real, column.imag]
+        else:
+            names.append(name)
+            values.append(column)
+    lines = [" ".join(f"{name:<15}" for name in names)]
+    lines += [" ".join(f"{value: .8e}" for value in row) for row in np.column_stack(values)]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def run_ngspice(deck, folder):
+    """Run a deck of tests/cases in folder; return the wrdata file it wrote."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on the PATH"
+    result = subprocess.run([ngspice, "-b", str(CASES / deck)], cwd=folder,
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    output = folder / deck.replace(".cir", ".txt")
+    assert output.is_file(), result.stdout + result.stderr
+    return output
+
+
+def run_cli(*arguments):
+    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
+                            capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def sweep(low=1e8, high=2e10, count=200):
+    return np.geomspace(low, high, count)
+
+
+# File reading
+
+@pytest.mark.parametrize("text, message", [
+    ("", "empty"),
+    (" frequency       inoise_spectrum\n", "no data"),
+    (" 1.0e9 1.0e-9\n", "wr_vecnames"),
+    (" frequency       inoise_spectrum\n 1.0e9 1.0e-9\n 2.0e9 ###\n", "not a row of numbers"),
+    (" frequency       inoise_spectrum\n 1.0e9 1.0e-9\n 2.0e9\n", "columns"),
+    (" frequency       inoise_spectrum\n 1.0e9 1.0e-9\n 2.0e9 nan\n", "not finite"),
+    (" frequency S_1_1 S_1_1 frequency S_2_1 S_2_1\n 1e9 0 0 1e9 0 0\n", "wr_singlescale"),
+])
+def test_bad_files_fail(tmp_path, text, message):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(measure.MeasureError, match=message):
+        measure.read_wrdata(path)
+
+
+def test_cli_fails_on_missing_and_garbled_files(tmp_path):
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_bytes(b"\x00\xff\x13 time v(out)\n\x07\x08\n")
+    for arguments in (["twotone", tmp_path / "missing.txt"], ["twotone", garbled]):
+        code, figures, error = run_cli(*arguments, "--f1", 2.35e9, "--f2", 2.45e9, "--pin", -30)
+        assert code != 0 and not figures and "measure:" in error
+
+
+# S-parameters
+
+def test_matched_attenuator(tmp_path):
+    frequency = sweep()
+    zero, half = np.zeros(frequency.size, complex), np.full(frequency.size, 0.5 + 0j)
+    path = write_wrdata(tmp_path / "sparam.txt",
+                        {"frequency": frequency, "S_1_1": zero, "S_2_1": half, "S_1_2": half, "S_2_2": zero})
+    figures = measure.measure_sparam(path)
+    assert figures["gain_min_db"] == pytest.approx(-6.0206, abs=1e-4)
+    assert figures["s11_max_db"] == pytest.approx(-200)
+    assert figures["mu_min"] == pytest.approx(4.0)
+
+
+def test_one_way_amplifier(tmp_path):
+    # mu = 0.91 / (|-0.2 - (-0.26j)(-0.3j)| + 0.2) = 0.91 / 0.322 by hand. Swapping S11 with
+    # S22 gives 2.143, a sign error in delta 2.059, a missing conjugate 1.904.
+    frequency = sweep()
+    constant = {"S_1_1": 0.3j, "S_2_1": 4, "S_1_2": 0.05j, "S_2_2": -0.2}
+    columns = {name: np.full(frequency.size, value, complex) for name, value in constant.items()}
+    path = write_wrdata(tmp_path / "sparam.txt", {"frequency": frequency, **columns})
+    figures = measure.measure_sparam(path)
+    assert figures["gain_min_db"] == pytest.approx(20 * math.log10(4), abs=1e-6)
+    assert figures["s11_max_db"] == pytest.approx(20 * math.log10(0.3), abs=1e-6)
+    assert figures["mu_min"] == pytest.approx(0.91 / 0.322, rel=1e-6)
+
+
+def network(frequency):
+    """S-parameters of tests/cases/sp_network.cir by its chain matrix."""
+    omega = 2 * np.pi * frequency
+    one, nil = np.ones_like(omega, complex), np.zeros_like(omega, complex)
+    shunt_in = np.array([[one, nil], [one / 100, one]])
+    series = np.array([[one, 30 + 1j * omega * 2e-9], [nil, one]])
+    shunt_out = np.array([[one, nil], [1j * omega * 0.5e-12 + 1 / 200, one]])
+    (a, b), (c, d) = np.einsum("ijf,jkf,klf->ilf", shunt_in, series, shunt_out)
+    denominator = a + b / 50 + c * 50 + d
+    return ((a + b / 50 - c * 50 - d) / denominator, 2 / denominator,
+            2 * (a * d - b * c) / denominator, (-a + b / 50 - c * 50 + d) / denominator)
+
+
+def edwards_sinsky(s11, s21, s12, s22):
+    delta = s11 * s22 - s12 * s21
+    return (1 - abs(s11) ** 2) / (abs(s22 - delta * np.conj(s11)) + abs(s12 * s21))
+
+
+def test_ngspice_network_against_analysis(tmp_path):
+    path = run_ngspice("sp_network.cir", tmp_path)
+    vectors = measure.read_wrdata(path)
+    expected = network(vectors["frequency"])
+    for name, parameter in zip(("s_1_1", "s_2_1", "s_1_2", "s_2_2"), expected):
+        assert np.allclose(vectors[name], parameter, atol=1e-6), name
+
+    # Dense analytic answer; the asymmetry makes a swapped port or a sign error visible
+    s11, s21, s12, s22 = network(np.linspace(1e9, 5e9, 2001))
+    mu = edwards_sinsky(*network(np.geomspace(1e8, 2e10, 4001))).min()
+    mu_swapped = edwards_sinsky(*network(np.geomspace(1e8, 2e10, 4001))[::-1]).min()
+    assert abs(mu - mu_swapped) > 0.05 and abs(np.log10(abs(s11).max() / abs(s22).max())) > 0.05
+
+    figures = measure.measure_sparam(path)
+    assert figures["gain_min_db"] == pytest.approx(20 * np.log10(abs(s21)).min(), abs=0.005)
+    assert figures["s11_max_db"] == pytest.approx(20 * np.log10(abs(s11)).max(), abs=0.005)
+    assert figures["mu_min"] == pytest.approx(mu, rel=1e-3)
+
+
+def test_sweep_must_cover_band(tmp_path):
+    frequency = sweep(1e8, 1e10)
+    ones = np.ones(frequency.size, complex)
+    path = write_wrdata(tmp_path / "sparam.txt",
+                        {"frequency": frequency, "S_1_1": ones / 4, "S_2_1": ones, "S_1_2": ones / 9, "S_2_2": ones / 5})
+    with pytest.raises(measure.MeasureError, match="does not cover the stability band"):
+        measure.measure_sparam(path)
+
+
+# Noise figure
+
+@pytest.mark.parametrize("temperature, expected", [(290, 3.0103), (378, 10 * math.log10(1 + 378 / 290))])
+def test_noise_figure_of_a_resistor(temperature, expected):
+    frequency = sweep()
+    inoise = np.full(frequency.size, math.sqrt(4 * BOLTZMANN * temperature * 50))
+    figures = measure.noise_figures(frequency, inoise, points={"nf_2g4_db": 2.4e9})
+    assert figures["nf_max_db"] == pytest.approx(expected, abs=1e-4)
+    assert figures["nf_2g4_db"] == pytest.approx(expected, abs=1e-4)
+
+
+def test_noise_figure_band_and_spot():
+    # A noise figure rising 1 dB per GHz reads 6 dB at 5 GHz and 3.4 dB at 2.4 GHz
+    frequency = np.arange(1, 13) * 0.5e9
+    figure = 1 + frequency / 1e9
+    inoise = np.sqrt((10 ** (figure / 10) - 1) * 4 * BOLTZMANN * 290 * 50)
+    figures = measure.noise_figures(frequency, inoise, points={"nf_2g4_db": 2.4e9})
+    assert figures == pytest.approx({"nf_max_db": 6.0, "nf_2g4_db": 3.4})
+
+
+def test_ngspice_hot_resistor_reads_against_290_kelvin(tmp_path):
+    path = run_ngspice("nf_resistor.cir", tmp_path)
+    code, figures, error = run_cli("nf", path, "--at", 2.4e9)
+    assert code == 0, error
+    expected = 10 * math.log10(1 + 378.15 / 290)
+    assert figures == pytest.approx({"nf_max_db": expected, "nf_2g4_db": expected}, abs=1e-3)
+
+
+# Two tones
+
+F1, F2, PIN = 2.35e9, 2.45e9, -30.0
+
+
+def two_tones(a1, a2, a3, duration=40e-9, spurs=()):
+    time = np.arange(round(duration / 5e-12) + 1) * 5e-12
+    amplitude = math.sqrt(2 * 50 * 1e-3 * 10 ** (PIN / 10))
+    x = amplitude * (np.cos(2 * np.pi * F1 * time) + np.cos(2 * np.pi * F2 * time))
+    y = a1 * x + a2 * x ** 2 + a3 * x ** 3
+    for frequency in spurs:
+        y += 0.05 * np.sin(2 * np.pi * frequency * time)
+    return time, y
+
+
+def dbm(amplitude):
+    return 10 * math.log10(amplitude ** 2 / (2 * 50) / 1e-3)
+
+
+@pytest.mark.parametrize("spurs", [(), (2.2e9, 2.3e9, 2.4e9, 2.5e9, 2.6e9, 4.7e9, 4.75e9, 4.85e9)])
+def test_polynomial_intercepts(spurs):
+    # Spurs on every neighbouring grid bin and at 2*f1 must not move the result
+    a1, a2, a3 = 10.0, 10 / math.sqrt(10), -40 / 3
+    figures = measure.two_tone_figures(*two_tones(a1, a2, a3, spurs=spurs), F1, F2, PIN)
+    assert figures["iip3_dbm"] == pytest.approx(dbm(math.sqrt(4 / 3 * abs(a1 / a3))), abs=0.01)
+    assert figures["iip2_dbm"] == pytest.approx(dbm(a1 / a2), abs=0.01)
+
+
+def test_ngspice_two_tones(tmp_path):
+    path = run_ngspice("twotone_cubic.cir", tmp_path)
+    code, figures, error = run_cli("twotone", path, "--f1", F1, "--f2", F2, "--pin", PIN, "--rload", 50)
+    assert code == 0, error
+    assert figures["iip3_dbm"] == pytest.approx(dbm(math.sqrt(4 / 3 * 10 / 3)), abs=0.01)
+    assert figures["iip2_dbm"] == pytest.approx(dbm(10 / 2), abs=0.01)
+    assert figures["pout_dbm"] == pytest.approx(dbm(0.1), abs=0.01)
+
+
+def test_record_shorter_than_a_grid_period_fails():
+    with pytest.raises(measure.MeasureError, match="shorter than one 20 ns period"):
+        measure.two_tone_figures(*two_tones(10, 1, -1, duration=15e-9), F1, F2, PIN)
+
+
+# Settling
+
+def test_exponential_settles_at_tau_ln_100():
+    time = np.linspace(0, 2e-6, 200001)
+    start, tau = 100e-9, 40e-9
+    rising = np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    figures = measure.settle_figures(time, {"v(bias)": 1.2 * rising}, start)
+    assert figures["settle_ns"] == pytest.approx(40 * math.log(100), rel=1e-4)
+
+
+def test_overshoot_settles_from_above():
+    time = np.linspace(0, 2e-6, 200001)
+    start, tau = 100e-9, 50e-9
+    overshoot = np.where(time > start, 0.6 * (1 + 0.5 * np.exp(-(time - start) / tau)), 0.0)
+    figures = measure.settle_figures(time, {"v(bias)": overshoot}, start)
+    assert figures["settle_ns"] == pytest.approx(50 * math.log(50), rel=1e-4)
+
+
+def test_slowest_signal_wins_in_either_order(tmp_path):
+    time = np.linspace(0, 3e-6, 30001)
+    fast = 0.8 * (1 - np.exp(-time / 30e-9))
+    slow = -2e-3 * (1 - np.exp(-time / 200e-9))
+    for order in ({"v(bias)": fast, "i(vdd)": slow}, {"i(vdd)": slow, "v(bias)": fast}):
+        path = write_wrdata(tmp_path / "settle.txt", {"time": time, **order})
+        code, figures, error = run_cli("settle", path, "--start", 0)
+        assert code == 0, error
+        assert figures["settle_ns"] == pytest.approx(200 * math.log(100), rel=1e-3)
+
+
+def test_ramp_that_never_settles_fails():
+    time = np.linspace(0, 1e-6, 1001)
+    with pytest.raises(measure.MeasureError, match="still outside"):
+        measure.settle_figures(time, {"v(bias)": time * 1e6}, 0.0)
+
+
+def test_tone_gain_from_swing():
+    # 20 mV EMF peak, matched input at 10 mV; 100 mV peak-to-peak out is 50 mV peak: 5 times, 13.98 dB
+    assert measure.tone_gain_db(0.1, 0.02) == pytest.approx(20 * math.log10(5), abs=1e-9)
+    assert measure.tone_gain_db(0.02, 0.02) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_tone_gain_refuses_a_missing_swing():
+    for swing in (0.0, -0.1, float("nan"), None):
+        with pytest.raises(measure.MeasureError):
+            measure.tone_gain_db(swing, 0.02)
+
+
+def test_lowest_noise_code_in_either_order():
+    falling = {code: 6.0 - 0.1 * code for code in range(16)}
+    rising = {code: 4.0 + 0.1 * code for code in range(16)}
+    inside = {code: 5.0 + 0.01 * (code - 9) ** 2 for code in range(16)}
+    assert measure.lowest_noise_code(falling) == 15
+    assert measure.lowest_noise_code(rising) == 0
+    assert measure.lowest_noise_code(inside) == 9
+    assert measure.lowest_noise_code(dict(reversed(list(inside.items())))) == 9
+
+
+def test_lowest_noise_code_refuses_garbage():
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_noise_code({})
+    with pytest.raises(measure.MeasureError):
+        measure.lowest_noise_code({0: 5.0, 1: float("nan")})
