@@ -25,6 +25,13 @@
 # linearize interpolates linearly between the simulator's own time points, so the
 # step is capped at 1p. With a 5p cap IIP3 reads about 0.02 dB high.
 #
+# loop:    ac dec 20 1k 10g with the loop broken, loop_gain as the complex return ratio
+#          wrdata loop.txt loop_gain
+#
+# balance: per code, ac at 2.4 GHz and the tap ratio in dB, kept in the op plot
+#          setscale code
+#          wrdata balance.txt ratio
+#
 # settle:  tran 0.1n 2u
 #          wrdata settle.txt v(bias) i(vsupply)
 
@@ -328,6 +335,51 @@ def measure_settle(path, start, tolerance=0.01):
 # Command line
 
 
+# loop stability
+
+def loop_figures(frequency, loop_gain):
+    """Phase margin at the first fall of |T| through 1, with T the return ratio of a negative-feedback loop."""
+    magnitude = np.abs(loop_gain)
+    check_sweep(frequency)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"the loop gain is {magnitude[0]:.3g} at the lowest frequency, so the loop never crosses unity from above")
+    falls = np.nonzero((magnitude[:-1] > 1) & (magnitude[1:] <= 1))[0]
+    if not len(falls):
+        raise MeasureError("the loop gain never falls through 1 inside the sweep")
+    index = falls[0]
+    # crossing on a log-log interpolation, phase unwrapped from the lowest frequency
+    low, high = np.log10(magnitude[index]), np.log10(magnitude[index + 1])
+    share = low / (low - high)
+    crossing = 10 ** (np.log10(frequency[index]) + share * (np.log10(frequency[index + 1]) - np.log10(frequency[index])))
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    phase_at = phase[index] + share * (phase[index + 1] - phase[index])
+    return {"pm_deg": float(180 + phase_at), "unity_mhz": float(crossing / 1e6), "dc_gain_db": float(20 * np.log10(magnitude[0]))}
+
+
+def measure_loop(path):
+    vectors = read_wrdata(path)
+    return loop_figures(scale(vectors, "frequency"), vector(vectors, "loop_gain", complex_valued=True))
+
+
+# detector balance over the code
+
+def balance_figures(codes, ratio_db):
+    """Reversals (steps where the y-tap tone falls against the dn tap as the code rises) and the span."""
+    codes, ratio_db = np.asarray(codes, dtype=float), np.asarray(ratio_db, dtype=float)
+    if len(codes) < 2 or len(codes) != len(ratio_db):
+        raise MeasureError("the balance needs a ratio for two or more codes")
+    if not (np.all(np.isfinite(codes)) and np.all(np.isfinite(ratio_db))):
+        raise MeasureError("the balance holds a value that is not a number")
+    if np.any(np.diff(codes) <= 0):
+        raise MeasureError("the codes must rise through the file")
+    return {"balance_reversals": int(np.sum(np.diff(ratio_db) < 0)), "balance_span_db": float(ratio_db[-1] - ratio_db[0])}
+
+
+def measure_balance(path):
+    vectors = read_wrdata(path)
+    return balance_figures(scale(vectors, "code"), vector(vectors, "ratio", complex_valued=False))
+
+
 # tone gain and the trim's reference code
 
 def tone_gain_db(output_peak_to_peak, emf_peak):
@@ -371,6 +423,12 @@ def main(argv=None):
     tones.add_argument("--pin", type=float, required=True, help="available power per tone in dBm")
     tones.add_argument("--rload", type=float, default=50.0)
 
+    loop = commands.add_parser("loop", help="phase margin from a broken loop's return ratio")
+    loop.add_argument("file")
+
+    balance = commands.add_parser("balance", help="reversals and span of the detector balance over the code")
+    balance.add_argument("file")
+
     settle = commands.add_parser("settle", help="settling time after a supply ramp")
     settle.add_argument("file")
     settle.add_argument("--start", type=float, required=True, help="ramp start in seconds")
@@ -385,6 +443,10 @@ def main(argv=None):
             if arguments.at is not None:
                 points[arguments.name or point_name(arguments.at)] = arguments.at
             figures = measure_noise(arguments.file, arguments.band, points, arguments.rs)
+        elif arguments.command == "loop":
+            figures = measure_loop(arguments.file)
+        elif arguments.command == "balance":
+            figures = measure_balance(arguments.file)
         elif arguments.command == "twotone":
             figures = measure_two_tone(arguments.file, arguments.f1, arguments.f2, arguments.pin, arguments.rload)
         else:

@@ -23,14 +23,18 @@ def save(figure, name, source):
     plt.close(figure)
 
 
+def corner_files(bench, name):
+    """(corner, vectors, frequency) of each corner whose run left the file; a corner without it is skipped in the plot."""
+    for corner in CORNERS:
+        path = RUN / bench / corner / name
+        if path.exists():
+            vectors = measure.read_wrdata(path)
+            yield corner, vectors, measure.scale(vectors, "frequency")
+
+
 def sparam_plot():
     figure, axes = plt.subplots(figsize=(6, 3.6))
-    for corner in CORNERS:
-        path = RUN / "sparam" / corner / "sparam.txt"
-        if not path.exists():
-            continue
-        vectors = measure.read_wrdata(path)
-        frequency = measure.scale(vectors, "frequency")
+    for corner, vectors, frequency in corner_files("sparam", "sparam.txt"):
         band = (frequency >= 0.5e9) & (frequency <= 6e9)
         s21 = measure.vector(vectors, "s_2_1", complex_valued=True)
         s11 = measure.vector(vectors, "s_1_1", complex_valued=True)
@@ -47,12 +51,7 @@ def sparam_plot():
 
 def noise_plot():
     figure, axes = plt.subplots(figsize=(6, 3.2))
-    for corner in CORNERS:
-        path = RUN / "func" / corner / "noise.txt"
-        if not path.exists():
-            continue
-        vectors = measure.read_wrdata(path)
-        frequency = measure.scale(vectors, "frequency")
+    for corner, vectors, frequency in corner_files("func", "noise.txt"):
         inoise = measure.vector(vectors, "inoise_spectrum", complex_valued=False)
         axes.plot(frequency / 1e9, measure.noise_figure_db(inoise), label=corner)
     axes.axhline(5, color="0.5", lw=0.8)

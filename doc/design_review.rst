@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each row below is a case that failed the plan, what was changed, and the run that covers it now. Rows 13 to 15 came from a second reading of the plan and the specification. Where a run is named, its figures are in `Records of this revision`_.
+The plan was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each row below is a case that failed the plan, what was changed, and the run that covers it now. Rows 13 to 15 came from a second reading of the plan and the specification, and row 16 from a change of the plan made in this revision. Where a run is named, its figures are in `Records of this revision`_.
 
 .. list-table::
    :header-rows: 1
@@ -80,13 +80,18 @@ The plan was reviewed against the specification before design work, by working c
    * - 14
      - g(y) was taken as constant over the code. The CS and combiner devices' output conductance follows their current, so v(y)/v(dn) can fall as the code rises and the search runs to an end code.
      - blocks trim
-     - The case held. A fixed 210 ohm load at y and an amplified DC loop that holds y at half the supply (so the CS devices keep their VDS) make v(y)/v(dn) rise monotonically over the codes at tt, but only by 0.4 dB in all. Without the loop it rose and then fell between codes. The required monotonic rise of the detector difference at every corner is not checked by a row yet and stands on the pending list.
-     - the NF and ratio sweep recorded below; pending
+     - The case held. A fixed 210 ohm load at y and an amplified DC loop that holds y at half the supply (so the CS devices keep their VDS) make the tone at the y-tap detector rise against the dn-tap detector at every code step at tt, ss_cold and ff_cold, but only by 0.3 to 1.2 dB over the range. Without the loop it rose and then fell between codes. At ss_hot it still falls at two steps.
+     - bench balance, row balance_monotonic (open at ss_hot)
    * - 15
      - Reading the result by scan shifted zeros through the live register, so the amplifier was left at code 0 after a read.
      - blocks trim in production
      - The scan chain is a shadow copy of {done, fail, code}. Shifting never touches the live bits, and a separate scan_load copies the shadow into them.
      - tests/logic/trim_ctrl_tb.sv (a read with scan_in low leaves code, done and fail unchanged)
+   * - 16
+     - This revision replaces the combiner's resistive DC loop with an amplified one (a five-transistor amplifier from bcomb comparing y with half the supply and driving fb), because y otherwise fell from 0.57 to 0.41 V across the codes. The new loop had 50 degrees of phase margin at tt, from a second pole of the 10 kohm gate resistors and the RF coupling capacitors on the pMOS gates.
+     - blocks loop_margin
+     - 5 kohm gate resistors and 15 pF on fb. The loop is broken for the stab bench at the amplifier's input gate, which draws no current, so the operating point stays closed.
+     - bench stab, row loop_margin, at every corner
 
 Records of this revision
 ------------------------
@@ -100,7 +105,7 @@ Common-gate stack at ss_cold (row 2)
    From bench sparam at ss_cold: x at 0.575 V, gn and bcgn at 1.046 V, gp at 0.022 V, dn at 1.051 V and dp at 0.029 V, with 54 uA in the pair against 188 uA at tt. The replica's current source keeps only 34 mV on a 1.08 V supply, so the pair is starved at ss_cold, although S11 there is -8.7 dB and meets its row.
 
 Search with test_en held low (row 10)
-   IDLE_RECORD
+   From benches/func.py --test-level 0 at tt, run by hand in a folder prepared as signoff prepares one. The controller came out of reset and never started: the bench printed done 0, fail 0 and code 8 (the reset code) and no gain or noise figure, and exited 0.
 
 Detector difference at each strobe (row 11)
    From bench func at tt. The controller tried codes 8, 4, 6 and 7 and ran its range check at 6, and the detector difference (dn detector less y detector) at the five strobes was -0.738, -0.877, -0.814, -0.764 and -0.811 mV. That is 0.035 mV a code, and the comparator's decisions put the balance between codes 6 and 7. The search latched code 6 with done 1 and fail 0, and the tone gain at that code was 10.78 dB.

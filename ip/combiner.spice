@@ -3,7 +3,7 @@
 XCn dn ng cap_cmim w=18u l=18u   ; 0.5 pF
 XCp dp pg cap_cmim w=18u l=18u
 XRn bcomb ng vss rppd w=0.5u l=20u
-XRp fb pg vss rppd w=0.5u l=20u
+XRp fb pg vss rppd w=0.5u l=10u    ; 5k, puts the y loop's second pole near 30 MHz
 XMn y ng vss vss sg13_lv_nmos w=20u l=0.13u ng=4 rfmode=1   ; 2.3 mA in strong inversion, 12 mS weight on dn
 XMp y pg vdd vdd sg13_lv_pmos w=24u l=0.13u ng=3 rfmode=1     ; small to keep the dp pole high
 * fixed load
@@ -17,5 +17,5 @@ XMa1 m ys tail vss sg13_lv_nmos w=10u l=0.5u ng=2    ; weak inversion, leaves th
 XMa2 fb ref tail vss sg13_lv_nmos w=10u l=0.5u ng=2  ; y above ref raises fb and cuts the pMOS current
 XMl1 m m vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 XMl2 fb m vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
-XCfb fb vss cap_cmim w=58u l=58u      ; 5 pF, dominant pole of the loop
+XCfb fb vss cap_cmim w=100u l=100u    ; 15 pF, dominant pole of the loop, 60 degrees at ff_cold needs it
 .ends combiner

@@ -19,7 +19,7 @@ import measure  # noqa: E402
 BOLTZMANN = 1.380649e-23
 
 
-# Helpers
+# Files and runs
 
 def write_wrdata(path, columns):
     """Write columns in the layout of wrdata with wr_singlescale and wr_vecnames."""
@@ -294,3 +294,60 @@ def test_lowest_noise_code_refuses_garbage():
         measure.lowest_noise_code({})
     with pytest.raises(measure.MeasureError):
         measure.lowest_noise_code({0: 5.0, 1: float("nan")})
+
+
+def test_balance_counts_each_fall(tmp_path):
+    codes = np.arange(16)
+    rising = 0.02 * codes
+    path = write_wrdata(tmp_path / "balance.txt", {"code": codes, "ratio": rising})
+    code, figures, error = run_cli("balance", path)
+    assert code == 0, error
+    assert figures == {"balance_reversals": 0, "balance_span_db": pytest.approx(0.30)}
+
+    dipped = rising.copy()
+    dipped[9] = dipped[7]
+    assert measure.balance_figures(codes, dipped)["balance_reversals"] == 1
+    falling = rising[::-1]
+    assert measure.balance_figures(codes, falling) == {"balance_reversals": 15, "balance_span_db": pytest.approx(-0.30)}
+
+
+def test_balance_refuses_bad_input(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.balance_figures([0], [0.1])
+    with pytest.raises(measure.MeasureError):
+        measure.balance_figures([0, 1, 2], [0.1, float("nan"), 0.2])
+    with pytest.raises(measure.MeasureError):
+        measure.balance_figures([0, 2, 1], [0.1, 0.2, 0.3])
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("code ratio\n0 0.1\n1 x\n")
+    assert run_cli("balance", garbled)[0] != 0
+    assert run_cli("balance", tmp_path / "missing.txt")[0] != 0
+
+
+def two_pole_loop(frequency, gain, first, second):
+    return gain / ((1 + 1j * frequency / first) * (1 + 1j * frequency / second))
+
+
+def test_loop_margin_of_one_and_two_poles(tmp_path):
+    frequency = np.geomspace(1e3, 1e10, 400)
+    single = 100 / (1 + 1j * frequency / 1e5)
+    path = write_wrdata(tmp_path / "loop.txt", {"frequency": frequency, "loop_gain": single})
+    code, figures, error = run_cli("loop", path)
+    assert code == 0, error
+    assert figures["pm_deg"] == pytest.approx(90.6, abs=0.3)
+    assert figures["unity_mhz"] == pytest.approx(10.0, rel=0.02)
+    assert figures["dc_gain_db"] == pytest.approx(40.0, abs=0.01)
+    # two poles with the second at the single-pole crossing: 45 degrees less, less a little for the lower crossing
+    figures = measure.loop_figures(frequency, two_pole_loop(frequency, 100, 1e5, 1e7))
+    assert 45 < figures["pm_deg"] < 55
+
+
+def test_loop_margin_refuses_a_loop_without_crossing(tmp_path):
+    frequency = np.geomspace(1e3, 1e10, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(frequency, 0.5 / (1 + 1j * frequency / 1e5))
+    with pytest.raises(measure.MeasureError):
+        measure.loop_figures(frequency, 100 * np.ones_like(frequency, dtype=complex))
+    garbled = tmp_path / "loop.txt"
+    garbled.write_text("frequency loop_gain loop_gain\n1e3 1 0\n2e3 nan 0\n")
+    assert run_cli("loop", garbled)[0] != 0

@@ -67,7 +67,7 @@ module trim_ctrl_tb;
     always @(posedge cmp_clk)
         cmp <= (real'(code) + offset - stored_offset + residual) > balance;
 
-    // Helpers
+    // Checks and stimulus tasks
     function automatic int unknown_bits(input logic [9:0] value);
         int count = 0;
         for (int i = 0; i < 10; i++)
