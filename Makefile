@@ -2,20 +2,25 @@
 PYTHON ?= python3
 CONFIG := signoff/frovane.toml
 
-.PHONY: all main test test-python signoff clean
+.PHONY: all deps main test test-python signoff clean
 
 all: rtl
 
 include rtl/trim_ctrl.mk
 
+# Python packages the benches and tests import
+deps:
+	@$(PYTHON) -c "import numpy" 2>/dev/null || $(PYTHON) -m pip install -q numpy
+	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
+
 # the whole circuit at typical: search, latched code, gain and noise figure
-main: rtl
+main: rtl deps
 	signoff sim $(CONFIG) func --corner tt
 
-test-python:
+test-python: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: rtl
+signoff: rtl deps
 	signoff run $(CONFIG)
 
 test: rtl test-python test-logic test-cosim signoff

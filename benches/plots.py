@@ -63,15 +63,18 @@ def noise_plot():
 
 def code_plot():
     figure, axes = plt.subplots(figsize=(6, 3.2))
+    colors = dict(zip(CORNERS, plt.rcParams["axes.prop_cycle"].by_key()["color"]))
     for folder in sorted((RUN / "trim").glob("*")):
         path = folder / "nf_by_code.txt"
-        if path.exists():
+        corner = folder.name.partition("_sample")[0]
+        if path.exists() and corner in colors:
             codes, values = np.loadtxt(path, unpack=True)
-            axes.plot(codes, values, marker=".", label=folder.name)
+            first = folder.name.endswith("_sample_1")
+            axes.plot(codes, values, marker=".", color=colors[corner], label=corner if first else None)
     axes.set_xlabel("code")
     axes.set_ylabel("NF at 2.4 GHz (dB)")
-    axes.legend(fontsize=6, ncol=2)
-    save(figure, "nf_code.png", "bench trim, mismatch samples")
+    axes.legend(fontsize=7)
+    save(figure, "nf_code.png", "bench trim, five mismatch samples a corner")
 
 
 if __name__ == "__main__":

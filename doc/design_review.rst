@@ -25,7 +25,7 @@ The plan was reviewed against the specification before design work, by working c
    * - 3
      - The constant-gm current rises with temperature and RD tracks the bias resistor, so an RD sized at ss_cold puts both common-gate devices in triode at ss_hot.
      - blocks s11, gain, nf at ss_hot
-     - RD is 500 ohm with 0.16 mA at tt. The drops stay under 0.1 V at every corner (dn at 1.03 V and dp at 48 mV at ss_hot).
+     - RD is 500 ohm with 0.16 mA at tt. The drops stay under 0.1 V at every corner (dn at 1.01 V and dp at 68 mV at ss_hot, bench sparam).
      - sparam and func at ss_hot
    * - 4
      - With RD near 1 kohm two -30 dBm tones put 0.2 V on dn, beyond the devices' VDS margin at ss_cold, and IIP3 falls near -24 dBm.
@@ -65,7 +65,7 @@ The plan was reviewed against the specification before design work, by working c
    * - 11
      - Five decisions in 0.8 us leave half a cycle to settle a four-code step, so a balance at 4.2 latches 3.
      - costs margin
-     - Two cycles a decision, with the strobe 100 ns after the code moves. The detector RC is 20 ns and the CS bias filter 10 ns.
+     - Two cycles a decision, with the strobe 100 ns after the code moves. The detector RC is 15 to 21 ns and the CS bias filter about 5 ns.
      - func search at tt, with the detector difference at each strobe, below
    * - 12
      - Faults rerunning their rows at every corner pushed CI to 69 minutes on two cores.
@@ -99,7 +99,7 @@ Records of this revision
 Every figure here is from the schematic, in the sign-off run of this revision (`signoff run signoff/frovane.toml`) unless another run is named.
 
 NF against code (row 7)
-   From bench trim at tt, mismatch sample 1. NF at 2.4 GHz falls monotonically from 5.80 dB at code 0 to 5.46 dB at code 15, 0.02 to 0.04 dB a code, so the lowest-NF code is 15, at the top of the range. The curve is flat enough that codes 12 to 15 lie within 0.05 dB of each other. The other samples at tt and the other corners have the same shape (build/signoff/frovane/spec/trim/\*/nf_by_code.txt).
+   From bench trim at tt, mismatch sample 1. NF at 2.4 GHz falls monotonically from 5.85 dB at code 0 to 5.50 dB at code 15, 0.01 to 0.04 dB a code, so the lowest-NF code is 15, at the top of the range. The curve is flat enough that codes 12 to 15 lie within 0.05 dB of each other. The other samples at tt and the other corners have the same shape (build/signoff/frovane/spec/trim/\*/nf_by_code.txt).
 
 Common-gate stack at ss_cold (row 2)
    From bench sparam at ss_cold: x at 0.575 V, gn and bcgn at 1.046 V, gp at 0.022 V, dn at 1.051 V and dp at 0.029 V, with 54 uA in the pair against 188 uA at tt. The replica's current source keeps only 34 mV on a 1.08 V supply, so the pair is starved at ss_cold, although S11 there is -8.7 dB and meets its row.
@@ -108,4 +108,4 @@ Search with test_en held low (row 10)
    From benches/func.py --test-level 0 at tt, run by hand in a folder prepared as signoff prepares one. The controller came out of reset and never started: the bench printed done 0, fail 0 and code 8 (the reset code) and no gain or noise figure, and exited 0.
 
 Detector difference at each strobe (row 11)
-   From bench func at tt. The controller tried codes 8, 4, 6 and 7 and ran its range check at 6, and the detector difference (dn detector less y detector) at the five strobes was -0.738, -0.877, -0.814, -0.764 and -0.811 mV. That is 0.035 mV a code, and the comparator's decisions put the balance between codes 6 and 7. The search latched code 6 with done 1 and fail 0, and the tone gain at that code was 10.78 dB.
+   From bench func at tt. The controller tried codes 8, 4, 6 and 7 and ran its range check at 7, and the detector difference (dn detector less y detector) at the five strobes was -0.792, -0.902, -0.849, -0.808 and -0.820 mV. That is about 0.03 mV a code, and the comparator's decisions put the balance between codes 7 and 8. The search latched code 7 with done 1 and fail 0, and the tone gain at that code was 10.77 dB.

@@ -14,7 +14,7 @@ XMS1 kick vss vdd vdd sg13_lv_pmos w=0.15u l=10u  ; sub-uA pull-up
 XMS2 kick bn vss vss sg13_lv_nmos w=2u l=0.5u
 XMS3 iref kick vss vss sg13_lv_nmos w=1u l=0.13u   ; pulls the pMOS gates down until bn rises
 * replica of the common-gate stack, 1:10
-XMR0 bcgn iref vdd vdd sg13_lv_pmos w=8u l=1u ng=4   ; 19 uA, 0.16 mA in the pair
+XMR0 bcgn iref vdd vdd sg13_lv_pmos w=8u l=1u ng=4   ; 19 uA, 0.19 mA in the pair
 XMRn bcgn bcgn xr vss sg13_lv_nmos w=4u l=0.25u   ; a tenth of XMn1
 XMRp bcgp bcgp xr xr sg13_lv_pmos w=3.6u l=0.13u  ; a tenth of XMp1
 XRRp bcgp vss vss rppd w=0.5u l=9u   ; ten times RDp

@@ -1,8 +1,8 @@
 * complementary common-source cancelling stage
 .subckt cs_stage x y bcs fb vdd vss
-XCn x ng cap_cmim w=26u l=26u   ; 1 pF, 0.2 dB lost to the gate
+XCn x ng cap_cmim w=26u l=26u   ; 1 pF, far above the gate
 XCp x pg cap_cmim w=26u l=26u
-* bias filter, 10 ns, settles inside one trial cycle
+* bias filter, about 5 ns, settles inside one trial cycle
 XRn bcs ng vss rppd w=0.5u l=10u
 XRp fb pg vss rppd w=0.5u l=10u    ; 5k, puts the y loop's second pole near 30 MHz
 XMn y ng vss vss sg13_lv_nmos w=40u l=0.13u ng=5 rfmode=1   ; 2 to 3.7 mA over the codes, 1:33 of the DAC diode

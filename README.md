@@ -1,6 +1,6 @@
 # Frovane
 
-Frovane is a 1 to 5 GHz single-ended noise-cancelling low-noise amplifier for the receive path of a multi-standard radio, on IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -40 to 105 C). A complementary common-gate pair matches the 50-ohm source, and an active feedforward inverter boosts its transconductance, so the match needs a branch current of only 0.16 mA and the drain resistors can be large. A complementary common-source stage senses the same input node and cancels the common-gate stage's noise at an inverter combiner, whose DC loop holds the output node at half the supply. A source follower drives 50 ohms. A constant-gm bias with start-up sets every current, and a 4-bit current DAC trims the common-source current.
+Frovane is a 1 to 5 GHz single-ended noise-cancelling low-noise amplifier for the receive path of a multi-standard radio, on IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -40 to 105 C). A complementary common-gate pair matches the 50-ohm source, and an active feedforward inverter boosts its transconductance, so the match needs a branch current of only 0.19 mA and the drain resistors can be large. A complementary common-source stage senses the same input node and cancels the common-gate stage's noise at an inverter combiner, whose DC loop holds the output node at half the supply. A source follower drives 50 ohms. A constant-gm bias with start-up sets every current, and a 4-bit current DAC trims the common-source current.
 
 A production test mode sets the trim from one 2.4 GHz tone without RF probing. Two matched envelope detectors sense the common-gate drain and the combiner output through capacitive taps, a clocked comparator compares them after an auto-zero phase, and a small SystemVerilog controller runs a four-step successive-approximation search on its decisions, latches the code and raises a fail bit when the balance lies outside the DAC's range.
 
@@ -20,19 +20,21 @@ Figures from the schematic (no layout is drawn yet), in the sign-off run `signof
 
 | Row | Figure at tt | Limit | Source | Status |
 |---|---|---|---|---|
-| Gain, S21 least over 1 to 5 GHz, reset code | 4.18 dB | at least 10 dB | schematic, bench sparam | missed (about 15 dB at 1 GHz, 11 dB at 2.4 GHz) |
-| Noise figure, greatest over 1 to 5 GHz, latched code | 8.54 dB | at most 5 dB | schematic, bench func | missed |
-| S11, greatest over 1 to 5 GHz | -14.4 dB | at most -7 dB | schematic, bench sparam | met |
-| IIP3, two tones at 2.35 and 2.45 GHz | -5.99 dBm | at least -12 dBm | schematic, bench iip3 | met |
+| Gain, S21 least over 1 to 5 GHz, reset code | 4.16 dB | at least 10 dB | schematic, bench sparam | missed (about 15 dB at 1 GHz, 11 dB at 2.4 GHz) |
+| Noise figure, greatest over 1 to 5 GHz, latched code | 8.53 dB | at most 5 dB | schematic, bench func | missed |
+| S11, greatest over 1 to 5 GHz | -14.3 dB | at most -7 dB | schematic, bench sparam | met |
+| IIP3, two tones at 2.35 and 2.45 GHz | -5.82 dBm | at least -12 dBm | schematic, bench iip3 | met |
 | Latched code against the lowest-NF code, with mismatch | 0 to 15 codes | at most 1 code | schematic, bench trim | missed |
 | Bias settled after a 100 ns supply ramp | 252 ns | at most 1000 ns | schematic, bench startup | met |
 | Supply power | 22.6 mW | at most 30 mW | schematic, bench power | met |
-| Whole circuit at 2.4 GHz: search, latched code 6, tone gain | 10.78 dB | at least 10 dB | schematic, bench func | met |
+| Whole circuit at 2.4 GHz: search, latched code 7, tone gain | 10.77 dB | at least 10 dB | schematic, bench func | met |
 | Stability, least Edwards-Sinsky mu over 0.1 to 20 GHz | 1.15 | at least 1 | schematic, bench sparam | met |
-| Stretch: IIP2 | 2.87 dBm | at least 15 dBm | schematic, bench iip3 | missed |
-| Stretch: noise figure at 2.4 GHz, latched code | 5.58 dB | at most 3.5 dB | schematic, bench func | missed |
+| Phase margin of the y DC loop | 72.9 deg | at least 60 deg | schematic, bench stab | met |
+| Code steps where the detector balance falls (project's own row) | 0 | at most 0 | schematic, bench balance | met (2 at ss_hot) |
+| Stretch: IIP2 | 2.82 dBm | at least 15 dBm | schematic, bench iip3 | missed |
+| Stretch: noise figure at 2.4 GHz, latched code | 5.60 dB | at most 3.5 dB | schematic, bench func | missed |
 
-At the other corners the search ends at a limit of the DAC range with the fail bit set (code 0 at ss_cold and ss_hot, code 15 at ff_cold), because the detector balance moves by only 0.35 dB over the whole range. S11, IIP3, start-up and stability meet their rows at every corner. The reasons and the attempts so far are in doc/failures/.
+At the other corners the search ends at a limit of the DAC range with the fail bit set (code 0 at ss_cold and ss_hot, code 15 at ff_cold), because the detector balance moves by only 0.3 to 1.2 dB over the whole range (bench balance) and its place shifts more than that between corners. S11, IIP3, start-up, stability and the loop's phase margin meet their rows at every corner. The reasons and the attempts so far are in doc/failures/.
 
 ## Layout of the repository
 
@@ -59,4 +61,4 @@ The second builds everything from source and runs the tests: the measurement cod
 
     make test
 
-CI runs `.ci/run`, which installs what is missing and then calls `make test`.
+Both commands install the Python packages they import (numpy, pytest) when they are missing. CI runs `.ci/run`, which also installs missing Debian packages (make, python3, ngspice, iverilog) and then calls `make test`. A whole run takes about 18 minutes on 8 cores, most of it in the trim bench's 20 searches.

@@ -29,13 +29,15 @@ The trim controller (rtl/trim_ctrl.sv) sits between these pins and the tester. I
 
 | Row | tt | ss_cold | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| S21, least over 1 to 5 GHz, reset code (dB) | 4.18 | 2.37 | 2.94 | 4.62 | at least 10 |
-| S11, greatest over 1 to 5 GHz (dB) | -14.4 | -8.73 | -8.53 | -10.4 | at most -7 |
-| NF, greatest over 1 to 5 GHz, latched code (dB) | 8.54 | no code | no code | no code | at most 5 |
-| IIP3 at 2.4 GHz (dBm) | -5.99 | -4.33 | -3.38 | -6.95 | at least -12 |
-| Bias settled after the supply ramp (ns) | 252 | 360 | 297 | 206 | at most 1000 |
+| S21, least over 1 to 5 GHz, reset code (dB) | 4.16 | 2.35 | 2.93 | 4.60 | at least 10 |
+| S11, greatest over 1 to 5 GHz (dB) | -14.3 | -8.78 | -8.58 | -10.4 | at most -7 |
+| NF, greatest over 1 to 5 GHz, latched code (dB) | 8.53 | no code | no code | no code | at most 5 |
+| IIP3 at 2.4 GHz (dBm) | -5.82 | -3.90 | -3.13 | -6.79 | at least -12 |
+| Bias settled after the supply ramp (ns) | 252 | 360 | 292 | 206 | at most 1000 |
+| Phase margin of the y DC loop (deg) | 72.9 | 75.8 | 80.8 | 66.9 | at least 60 |
+| Least Edwards-Sinsky mu, 0.1 to 20 GHz | 1.15 | 1.22 | 1.19 | 1.12 | at least 1 |
 | Supply power (mW) | 22.6 | not run | not run | not run | at most 30, at tt |
-| Tone gain at 2.4 GHz after the search (dB) | 10.78 | no code | no code | no code | at least 10 |
+| Tone gain at 2.4 GHz after the search (dB) | 10.77 | no code | no code | no code | at least 10 |
 
 "No code" means that the search ended at a limit of the DAC range with the fail bit set, so the bench printed no figure at the latched code. The open rows and their reasons are on signoff/pending.
 
