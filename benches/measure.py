@@ -332,9 +332,6 @@ def measure_settle(path, start, tolerance=0.01):
     return settle_figures(time, signal_columns(vectors), start, tolerance)
 
 
-# Command line
-
-
 # loop stability
 
 def loop_figures(frequency, loop_gain):
@@ -399,6 +396,8 @@ def lowest_noise_code(noise_by_code):
             raise MeasureError(f"the noise figure at code {code} is not a number")
     return min(sorted(noise_by_code), key=lambda code: noise_by_code[code])
 
+
+# Command line
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of a Frovane bench from its wrdata file.")
