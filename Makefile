@@ -7,6 +7,7 @@ CONFIG := signoff/frovane.toml
 all: rtl
 
 include rtl/trim_ctrl.mk
+include layout/layout.mk
 
 # Python packages the benches and tests import
 deps:
@@ -27,3 +28,8 @@ test: rtl test-python test-logic test-cosim signoff
 
 clean:
 	rm -rf build/rtl build/logic build/signoff
+
+# NF against the CS stage's scale at tt, outside CI; writes doc/cs_sweep.md
+.PHONY: cs-sweep
+cs-sweep: deps
+	$(PYTHON) benches/cs_sweep.py

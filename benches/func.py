@@ -17,7 +17,9 @@ def main():
         found = search.search(arguments.test_level)
         for name in ("done", "fail", "code"):
             print(f"{name} = {found[name]:g}")
-        if found["done"] != 1 or found["fail"] != 0:
+        for name, value in measure.strobe_figures(found["strobes"], required=found["done"] == 1).items():
+            print(f"{name} = {value:.3f}")
+        if not measure.trimmed(found):
             return
         print(f"gain_db = {measure.tone_gain_db(found['out_pp'], EMF_PEAK):.4f}")
 

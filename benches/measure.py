@@ -32,6 +32,14 @@
 #          setscale code
 #          wrdata balance.txt ratio
 #
+# weights: op values at the reset code copied into a one-point ac plot at 1 GHz,
+#          with the pair's gate drives as complex ratios to v(x)
+#          wrdata weights.txt vdd_v dn_v dp_v ... drive_n drive_p
+#
+# codes:   op at codes 0 and 15, kept in the first op plot
+#          setscale code
+#          wrdata codes.txt pair_n_a pair_p_a comb_n_a comb_p_a y_v cs_a
+#
 # settle:  tran 0.1n 2u
 #          wrdata settle.txt v(bias) i(vsupply)
 
@@ -349,6 +357,10 @@ def loop_figures(frequency, loop_gain):
     share = low / (low - high)
     crossing = 10 ** (np.log10(frequency[index]) + share * (np.log10(frequency[index + 1]) - np.log10(frequency[index])))
     phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    # A loop whose feedback is positive starts near +180 or -180 degrees. It is counted from -180,
+    # so its margin reads zero or less instead of near 360.
+    if loop_gain[0].real < 0 and phase[0] > 0:
+        phase -= 360
     phase_at = phase[index] + share * (phase[index + 1] - phase[index])
     return {"pm_deg": float(180 + phase_at), "unity_mhz": float(crossing / 1e6), "dc_gain_db": float(20 * np.log10(magnitude[0]))}
 
@@ -369,12 +381,147 @@ def balance_figures(codes, ratio_db):
         raise MeasureError("the balance holds a value that is not a number")
     if np.any(np.diff(codes) <= 0):
         raise MeasureError("the codes must rise through the file")
-    return {"balance_reversals": int(np.sum(np.diff(ratio_db) < 0)), "balance_span_db": float(ratio_db[-1] - ratio_db[0])}
+    steps = np.diff(ratio_db)
+    return {"balance_reversals": int(np.sum(steps < 0)), "balance_span_db": float(ratio_db[-1] - ratio_db[0]),
+            "balance_step_min_db": float(steps.min())}
 
 
 def measure_balance(path):
     vectors = read_wrdata(path)
     return balance_figures(scale(vectors, "code"), vector(vectors, "ratio", complex_valued=False))
+
+
+# cancellation weights at the reset code
+
+WEIGHT_COLUMNS = ("vdd_v", "dn_v", "dp_v", "y_v", "pair_n_a", "pair_p_a", "gm_pair_n", "gmb_pair_n", "gm_pair_p",
+                  "gm_comb_n", "gm_comb_p", "gm_cs", "comb_n_a", "comb_p_a", "loop_a")
+
+
+def weight_figures(values, drive_n, drive_p, rs=50.0):
+    """Cancellation products, their mismatch, the drain resistors from the op and the pair's input conductance.
+
+    drive_n and drive_p are v(source) - v(gate) of the pair's nMOS and pMOS over v(x), complex.
+    """
+    for name in WEIGHT_COLUMNS:
+        value = values.get(name)
+        if value is None or not math.isfinite(value):
+            raise MeasureError(f"the operating point has no value of {name}")
+    for name, drive in (("drive_n", drive_n), ("drive_p", drive_p)):
+        if not (isinstance(drive, complex) and math.isfinite(abs(drive))):
+            raise MeasureError(f"{name} must be a complex number, not {drive!r}")
+    pair_n, pair_p = abs(values["pair_n_a"]), abs(values["pair_p_a"])
+    if min(pair_n, pair_p) <= 0:
+        raise MeasureError("the pair carries no current, so its drain resistors cannot be measured")
+
+    # RDn hangs from the supply to dn and RDp from dp to ground, each carrying its device's current
+    rdn = (values["vdd_v"] - values["dn_v"]) / pair_n
+    rdp = values["dp_v"] / pair_p
+    if min(rdn, rdp) <= 0:
+        raise MeasureError(f"a drain resistor reads {min(rdn, rdp):.4g} ohm")
+    wn_rdn = values["gm_comb_n"] * rdn
+    wp_rdp = values["gm_comb_p"] * rdp
+    mean = (wn_rdn + wp_rdp) / 2
+    if mean <= 0:
+        raise MeasureError("the combiner's weights are not positive")
+
+    # In-phase current that each device of the pair draws from x, with the nMOS body on ground
+    gin = values["gm_pair_n"] * drive_n.real + values["gmb_pair_n"] + values["gm_pair_p"] * drive_p.real
+    return {
+        "rdn_ohm": rdn,
+        "rdp_ohm": rdp,
+        "wn_rdn": wn_rdn,
+        "wp_rdp": wp_rdp,
+        "gm3_rs": values["gm_cs"] * rs,
+        "weight_mismatch_pct": 100 * abs(wn_rdn - wp_rdp) / mean,
+        "gin_ms": gin * 1e3,
+        "pair_n_ua": pair_n * 1e6,
+        "pair_p_ua": pair_p * 1e6,
+        "comb_n_ua": abs(values["comb_n_a"]) * 1e6,
+        "comb_p_ua": abs(values["comb_p_a"]) * 1e6,
+        "loop_p_ua": abs(values["loop_a"]) * 1e6,
+        "y_dc_v": values["y_v"],
+    }
+
+
+def measure_weights(path, rs=50.0):
+    vectors = read_wrdata(path)
+    frequency = scale(vectors, "frequency")
+    if frequency.size != 1:
+        raise MeasureError(f"the weights file holds {frequency.size} points where one was expected")
+    values = {name: float(vector(vectors, name, complex_valued=False)[0]) for name in WEIGHT_COLUMNS}
+    drives = [complex(vector(vectors, name, complex_valued=True)[0]) for name in ("drive_n", "drive_p")]
+    return weight_figures(values, *drives, rs)
+
+
+# code isolation of the CG path
+
+CODE_COLUMNS = ("pair_n_a", "pair_p_a", "comb_n_a", "comb_p_a", "y_v", "cs_a")
+
+
+def code_figures(low, high):
+    """Changes from the lowest to the highest code; low and high map each column to its op value."""
+    for code, values in (("low", low), ("high", high)):
+        for name in CODE_COLUMNS:
+            value = values.get(name)
+            if value is None or not math.isfinite(value):
+                raise MeasureError(f"the {code} code has no value of {name}")
+    changes = {}
+    for name, figure in (("pair_n_a", "pair_n_change_pct"), ("pair_p_a", "pair_p_change_pct"),
+                         ("comb_n_a", "comb_n_change_pct"), ("comb_p_a", "comb_p_change_pct")):
+        if abs(low[name]) <= 0:
+            raise MeasureError(f"{name} carries no current at the low code")
+        changes[figure] = 100 * (abs(high[name]) - abs(low[name])) / abs(low[name])
+    return {
+        **changes,
+        "code_current_change_pct": max(abs(change) for change in changes.values()),
+        "y_dc_change_mv": 1e3 * (high["y_v"] - low["y_v"]),
+        "cs_ma_code0": abs(low["cs_a"]) * 1e3,
+        "cs_ma_code15": abs(high["cs_a"]) * 1e3,
+    }
+
+
+def measure_codes(path):
+    vectors = read_wrdata(path)
+    codes = scale(vectors, "code")
+    if list(codes) != [0, 15]:
+        raise MeasureError(f"the codes file holds codes {list(codes)} where 0 and 15 were expected")
+    columns = {name: vector(vectors, name, complex_valued=False) for name in CODE_COLUMNS}
+    low = {name: float(values[0]) for name, values in columns.items()}
+    high = {name: float(values[1]) for name, values in columns.items()}
+    return code_figures(low, high)
+
+
+# search record and the trim's screen
+
+def trimmed(search_result):
+    """True when the search ended with done and without fail, the only case that latches a trim."""
+    for name in ("done", "fail"):
+        value = search_result.get(name)
+        if not isinstance(value, (int, float)) or value not in (0, 1):
+            raise MeasureError(f"the search's {name} flag is {value!r}, not 0 or 1")
+    return search_result["done"] == 1 and search_result["fail"] == 0
+
+
+def strobe_figures(raw, required, count=5):
+    """Detector difference in mV at each strobe from the search deck's values in volts.
+
+    A strobe that never came prints nothing, and is an error when the search finished.
+    """
+    figures = {}
+    for strobe in range(1, count + 1):
+        text = raw.get(f"search_strobe{strobe}")
+        if text is None:
+            if required:
+                raise MeasureError(f"the search finished but strobe {strobe} was not measured")
+            continue
+        try:
+            value = float(text)
+        except (TypeError, ValueError):
+            raise MeasureError(f"strobe {strobe} reads {text!r}, not a number") from None
+        if not math.isfinite(value):
+            raise MeasureError(f"strobe {strobe} reads {text!r}")
+        figures[f"strobe{strobe}_mv"] = value * 1e3
+    return figures
 
 
 # tone gain and the trim's reference code
@@ -407,6 +554,7 @@ def main(argv=None):
     sparam.add_argument("file")
     sparam.add_argument("--band", nargs=2, type=float, default=[1e9, 5e9], metavar=("LOW", "HIGH"))
     sparam.add_argument("--stability-band", nargs=2, type=float, default=[1e8, 2e10], metavar=("LOW", "HIGH"))
+    sparam.add_argument("--weights", help="wrdata file of the reset code's operating point and gate drives")
 
     noise = commands.add_parser("nf", help="noise figure from a noise sweep")
     noise.add_argument("file")
@@ -425,8 +573,11 @@ def main(argv=None):
     loop = commands.add_parser("loop", help="phase margin from a broken loop's return ratio")
     loop.add_argument("file")
 
-    balance = commands.add_parser("balance", help="reversals and span of the detector balance over the code")
+    balance = commands.add_parser("balance", help="reversals, span and least step of the detector balance over the code")
     balance.add_argument("file")
+
+    codes = commands.add_parser("codes", help="current and DC changes of the CG path from code 0 to code 15")
+    codes.add_argument("file")
 
     settle = commands.add_parser("settle", help="settling time after a supply ramp")
     settle.add_argument("file")
@@ -437,6 +588,8 @@ def main(argv=None):
     try:
         if arguments.command == "sparam":
             figures = measure_sparam(arguments.file, arguments.band, arguments.stability_band)
+            if arguments.weights:
+                figures.update(measure_weights(arguments.weights))
         elif arguments.command == "nf":
             points = {}
             if arguments.at is not None:
@@ -446,6 +599,8 @@ def main(argv=None):
             figures = measure_loop(arguments.file)
         elif arguments.command == "balance":
             figures = measure_balance(arguments.file)
+        elif arguments.command == "codes":
+            figures = measure_codes(arguments.file)
         elif arguments.command == "twotone":
             figures = measure_two_tone(arguments.file, arguments.f1, arguments.f2, arguments.pin, arguments.rload)
         else:

@@ -79,8 +79,9 @@ def search(test_level=1):
     values = figures(output)
     result = {key: number(values, f"search_{key}", "search") for key in ("done", "fail", "code", "out_pp")}
     result["dac_ua"] = number(values, "search_dac", "search") * 1e6
-    steps = re.search(r"^record_steps_v = (.*)$", output, re.M)
-    (folder / "search_steps.txt").write_text(steps[1] + "\n" if steps else "no strobe was seen\n")
+    result["strobes"] = {name: value for name, value in values.items() if name.startswith("search_strobe")}
+    record = [f"{name} {value}" for name, value in sorted(result["strobes"].items())]
+    (folder / "search_steps.txt").write_text("\n".join(record) + "\n" if record else "no strobe was seen\n")
     return result
 
 

@@ -52,6 +52,11 @@ meas tran step2 find difference at=strobe2
 meas tran step3 find difference at=strobe3
 meas tran step4 find difference at=strobe4
 meas tran step5 find difference at=strobe5
-echo "record_steps_v = $&step1 $&step2 $&step3 $&step4 $&step5"
+* A strobe that never came leaves its line without a number, which the driver skips.
+echo "search_strobe1 = $&step1"
+echo "search_strobe2 = $&step2"
+echo "search_strobe3 = $&step3"
+echo "search_strobe4 = $&step4"
+echo "search_strobe5 = $&step5"
 .endc
 .end

@@ -18,8 +18,8 @@ RL out 0 50
 .control
 set wr_singlescale
 set wr_vecnames
-save v(xdut.iref) v(xdut.bcgn) v(xdut.bcgp) v(xdut.bff) v(xdut.bcomb) v(xdut.bbuf) v(xdut.bdet) v(xdut.bcs) i(Vdd)
+save v(xdut.iref) v(xdut.bcgn) v(xdut.bcgp) v(xdut.bff) v(xdut.bcombn) v(xdut.bcombp) v(xdut.bbuf) v(xdut.bdet) v(xdut.bcsn) v(xdut.bcsp) i(Vdd)
 tran 0.5n 3u
-wrdata settle.txt v(xdut.iref) v(xdut.bcgn) v(xdut.bcgp) v(xdut.bff) v(xdut.bcomb) v(xdut.bbuf) v(xdut.bdet) v(xdut.bcs) i(Vdd)
+wrdata settle.txt v(xdut.iref) v(xdut.bcgn) v(xdut.bcgp) v(xdut.bff) v(xdut.bcombn) v(xdut.bcombp) v(xdut.bbuf) v(xdut.bdet) v(xdut.bcsn) v(xdut.bcsp) i(Vdd)
 .endc
 .end

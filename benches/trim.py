@@ -16,7 +16,8 @@ def main():
         found = search.search()
         print(f"done = {found['done']:g}")
         print(f"fail = {found['fail']:g}")
-        if found["done"] != 1:
+        # A part that fails its screen is not trimmed, so it has no code error
+        if not measure.trimmed(found):
             return
 
         vdd = float(os.environ["SIGNOFF_VDD"])

@@ -1,10 +1,33 @@
 * complementary common-source cancelling stage
-.subckt cs_stage x y bcs fb vdd vss
-XCn x ng cap_cmim w=26u l=26u   ; 1 pF, far above the gate
+.subckt cs_stage x y bcsn bcsp vdd vss
+XCn x ng cap_cmim w=26u l=26u   ; 1 pF, far above the gates
 XCp x pg cap_cmim w=26u l=26u
-* bias filter, about 5 ns, settles inside one trial cycle
-XRn bcs ng vss rppd w=0.5u l=10u
-XRp fb pg vss rppd w=0.5u l=10u    ; 5k, puts the y loop's second pole near 30 MHz
-XMn y ng vss vss sg13_lv_nmos w=40u l=0.13u ng=5 rfmode=1   ; 2 to 3.7 mA over the codes, 1:33 of the DAC diode
-XMp y pg vdd vdd sg13_lv_pmos w=90u l=0.13u ng=11 rfmode=1  ; carries what the pull-up does not, fb near 0.5 V
+
+* bias filters, 5 ns
+XRn bcsn ng vss rppd w=0.5u l=10u
+XRp bcsp pg vss rppd w=0.5u l=10u
+
+* nMOS, cascoded
+* Four instances in parallel divide the RF model's fixed gate resistance by four. The
+* cascode keeps the nMOS gate-drain capacitance, multiplied by the gain, off y.
+XMn0 cn ng vss vss sg13_lv_nmos w=24u l=0.13u ng=12 rfmode=1   ; 48 fingers in all, 1:48 of the DAC diode
+XMn1 cn ng vss vss sg13_lv_nmos w=24u l=0.13u ng=12 rfmode=1
+XMn2 cn ng vss vss sg13_lv_nmos w=24u l=0.13u ng=12 rfmode=1
+XMn3 cn ng vss vss sg13_lv_nmos w=24u l=0.13u ng=12 rfmode=1
+XMk0 y bk cn vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1      ; twice the density of the CS devices, small drain on y
+XMk1 y bk cn vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
+XMk2 y bk cn vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
+XMk3 y bk cn vss sg13_lv_nmos w=16u l=0.13u ng=8 rfmode=1
+
+* cascode gate, one cascode finger over 0.25 V, follows the code
+XMbp bk bcsp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1            ; half the DAC current
+XMbd bk bk bq vss sg13_lv_nmos w=0.6u l=0.13u ng=1             ; cascode density
+XRbq bq vss vss rppd w=0.5u l=14.5u                             ; 7.6 kohm, leaves the CS drains 0.35 V
+XCbk bk vss cap_cmim w=20u l=20u
+
+* pMOS, same current as the nMOS
+XMp0 y pg vdd vdd sg13_lv_pmos w=12u l=0.13u ng=12 rfmode=1    ; 48 fingers of 1 um, 1:48 of the DAC pMOS diode
+XMp1 y pg vdd vdd sg13_lv_pmos w=12u l=0.13u ng=12 rfmode=1
+XMp2 y pg vdd vdd sg13_lv_pmos w=12u l=0.13u ng=12 rfmode=1
+XMp3 y pg vdd vdd sg13_lv_pmos w=12u l=0.13u ng=12 rfmode=1
 .ends cs_stage

@@ -2,8 +2,8 @@
 .subckt sense dn y az clk q bdet vdd vss
 
 * taps
-XCTDN dn tdn cap_cmim w=5.95u l=5.95u ; dn tap, 54 fF, adds 11 fF to dn
-XCTY y ty cap_cmim w=4.04u l=4.04u ; y tap, 25 fF, balance near code 8 at tt
+XCTDN dn tdn cap_cmim w=3.6u l=3.6u ; dn tap, 20 fF
+XCTY y ty cap_cmim w=2.5u l=2.5u ; y tap, 10 fF
 
 * detector input bias
 XRTDN tdn vss vss rppd w=0.5u l=78u ; 40 kohm to 0 V, under 0.1 % loss at 2.4 GHz

@@ -302,13 +302,15 @@ def test_balance_counts_each_fall(tmp_path):
     path = write_wrdata(tmp_path / "balance.txt", {"code": codes, "ratio": rising})
     code, figures, error = run_cli("balance", path)
     assert code == 0, error
-    assert figures == {"balance_reversals": 0, "balance_span_db": pytest.approx(0.30)}
+    assert figures == {"balance_reversals": 0, "balance_span_db": pytest.approx(0.30),
+                       "balance_step_min_db": pytest.approx(0.02)}
 
     dipped = rising.copy()
     dipped[9] = dipped[7]
     assert measure.balance_figures(codes, dipped)["balance_reversals"] == 1
     falling = rising[::-1]
-    assert measure.balance_figures(codes, falling) == {"balance_reversals": 15, "balance_span_db": pytest.approx(-0.30)}
+    assert measure.balance_figures(codes, falling) == {"balance_reversals": 15, "balance_span_db": pytest.approx(-0.30),
+                                                       "balance_step_min_db": pytest.approx(-0.02)}
 
 
 def test_balance_refuses_bad_input(tmp_path):
@@ -351,3 +353,165 @@ def test_loop_margin_refuses_a_loop_without_crossing(tmp_path):
     garbled = tmp_path / "loop.txt"
     garbled.write_text("frequency loop_gain loop_gain\n1e3 1 0\n2e3 nan 0\n")
     assert run_cli("loop", garbled)[0] != 0
+
+
+def test_balance_least_step_in_either_order():
+    codes = np.arange(16)
+    rising = 0.2 * codes
+    rising[5:] += 0.1
+    assert measure.balance_figures(codes, rising)["balance_step_min_db"] == pytest.approx(0.2)
+    steps = np.full(15, 0.3)
+    steps[3], steps[11] = 0.12, -0.05
+    for order in (steps, steps[::-1]):
+        ratio = np.concatenate([[0.0], np.cumsum(order)])
+        assert measure.balance_figures(codes, ratio)["balance_step_min_db"] == pytest.approx(-0.05)
+    assert measure.balance_figures(codes, -rising)["balance_step_min_db"] == pytest.approx(-0.3)
+
+
+def test_balance_least_step_from_the_file(tmp_path):
+    codes = np.arange(16)
+    ratio = 0.25 * codes
+    ratio[9] -= 0.4
+    path = write_wrdata(tmp_path / "balance.txt", {"code": codes, "ratio": ratio})
+    code, figures, error = run_cli("balance", path)
+    assert code == 0, error
+    assert figures["balance_step_min_db"] == pytest.approx(-0.15)
+    assert figures["balance_reversals"] == 1
+
+
+# Trim screen and the search record
+
+def test_a_failed_search_is_not_trimmed():
+    assert not measure.trimmed({"done": 1, "fail": 1, "code": 15})
+    assert not measure.trimmed({"done": 0, "fail": 0, "code": 8})
+    assert measure.trimmed({"done": 1, "fail": 0, "code": 7})
+
+
+def test_trim_screen_refuses_missing_flags():
+    for result in ({"done": 1}, {"done": 1, "fail": None}, {"done": float("nan"), "fail": 0}, {"done": 0.5, "fail": 0}):
+        with pytest.raises(measure.MeasureError):
+            measure.trimmed(result)
+
+
+def test_strobes_in_millivolts():
+    raw = {f"search_strobe{index}": f"{index * 1e-3 - 2.5e-3:.4e}" for index in range(1, 6)}
+    figures = measure.strobe_figures(raw, required=True)
+    assert figures == pytest.approx({"strobe1_mv": -1.5, "strobe2_mv": -0.5, "strobe3_mv": 0.5,
+                                     "strobe4_mv": 1.5, "strobe5_mv": 2.5})
+
+
+def test_missing_strobe_prints_nothing_or_fails():
+    raw = {f"search_strobe{index}": "1e-3" for index in range(1, 5)}
+    assert "strobe5_mv" not in measure.strobe_figures(raw, required=False)
+    with pytest.raises(measure.MeasureError, match="strobe 5"):
+        measure.strobe_figures(raw, required=True)
+    with pytest.raises(measure.MeasureError):
+        measure.strobe_figures({**raw, "search_strobe5": "1e-3x"}, required=False)
+
+
+# Cancellation weights
+
+def weight_values(**changes):
+    values = {"vdd_v": 1.2, "dn_v": 1.0, "dp_v": 0.3, "y_v": 0.6, "pair_n_a": 250e-6, "pair_p_a": -300e-6,
+              "gm_pair_n": 4e-3, "gmb_pair_n": 0.5e-3, "gm_pair_p": 3e-3, "gm_comb_n": 3e-3, "gm_comb_p": 2e-3,
+              "gm_cs": 30e-3, "comb_n_a": 0.5e-3, "comb_p_a": -0.4e-3, "loop_a": -20e-6}
+    values.update(changes)
+    return values
+
+
+def test_weights_by_hand():
+    # RDn = 0.2 V / 250 uA = 800 ohm and RDp = 0.3 V / 300 uA = 1000 ohm, so wn·RDn = 2.4 and wp·RDp = 2.0
+    figures = measure.weight_figures(weight_values(), 3 - 0.5j, 2.5 + 0.2j)
+    assert figures["rdn_ohm"] == pytest.approx(800)
+    assert figures["rdp_ohm"] == pytest.approx(1000)
+    assert figures["wn_rdn"] == pytest.approx(2.4)
+    assert figures["wp_rdp"] == pytest.approx(2.0)
+    assert figures["gm3_rs"] == pytest.approx(1.5)
+    assert figures["weight_mismatch_pct"] == pytest.approx(100 * 0.4 / 2.2)
+    # in-phase parts only: 4 * 3 + 0.5 + 3 * 2.5 mS
+    assert figures["gin_ms"] == pytest.approx(20.0)
+    assert figures["pair_p_ua"] == pytest.approx(300)
+    assert figures["loop_p_ua"] == pytest.approx(20)
+
+
+def test_weight_mismatch_in_either_order():
+    one = measure.weight_figures(weight_values(), 2 + 0j, 2 + 0j)
+    swapped = measure.weight_figures(weight_values(gm_comb_n=2.5e-3, gm_comb_p=2.4e-3), 2 + 0j, 2 + 0j)
+    assert swapped["wn_rdn"] == pytest.approx(2.0) and swapped["wp_rdp"] == pytest.approx(2.4)
+    assert swapped["weight_mismatch_pct"] == pytest.approx(one["weight_mismatch_pct"])
+
+
+def test_weights_refuse_bad_input(tmp_path):
+    with pytest.raises(measure.MeasureError, match="gm_cs"):
+        values = weight_values()
+        del values["gm_cs"]
+        measure.weight_figures(values, 2 + 0j, 2 + 0j)
+    with pytest.raises(measure.MeasureError):
+        measure.weight_figures(weight_values(pair_n_a=0.0), 2 + 0j, 2 + 0j)
+    with pytest.raises(measure.MeasureError):
+        measure.weight_figures(weight_values(dn_v=1.3), 2 + 0j, 2 + 0j)
+    with pytest.raises(measure.MeasureError):
+        measure.weight_figures(weight_values(), 2.0, 2 + 0j)
+    columns = {"frequency": [1e9], **{name: [value] for name, value in weight_values().items()},
+               "drive_n": [3 - 0.5j]}
+    path = write_wrdata(tmp_path / "weights.txt", columns)
+    with pytest.raises(measure.MeasureError, match="drive_p"):
+        measure.measure_weights(path)
+
+
+def test_weights_from_the_file(tmp_path):
+    columns = {"frequency": [1e9], **{name: [value] for name, value in weight_values().items()},
+               "drive_n": [3 - 0.5j], "drive_p": [2.5 + 0.2j]}
+    path = write_wrdata(tmp_path / "weights.txt", columns)
+    assert measure.measure_weights(path)["gin_ms"] == pytest.approx(20.0)
+
+
+# Code isolation
+
+def code_values(**changes):
+    values = {"pair_n_a": 250e-6, "pair_p_a": -250e-6, "comb_n_a": 0.5e-3, "comb_p_a": -0.4e-3, "y_v": 0.6, "cs_a": 2e-3}
+    values.update(changes)
+    return values
+
+
+def test_code_changes_by_hand():
+    high = code_values(pair_n_a=252.5e-6, comb_n_a=0.49e-3, comb_p_a=-0.412e-3, y_v=0.585, cs_a=3.6e-3)
+    figures = measure.code_figures(code_values(), high)
+    assert figures["pair_n_change_pct"] == pytest.approx(1.0)
+    assert figures["comb_n_change_pct"] == pytest.approx(-2.0)
+    assert figures["comb_p_change_pct"] == pytest.approx(3.0)
+    assert figures["code_current_change_pct"] == pytest.approx(3.0)
+    assert figures["y_dc_change_mv"] == pytest.approx(-15.0)
+    assert figures["cs_ma_code0"] == pytest.approx(2.0)
+    assert figures["cs_ma_code15"] == pytest.approx(3.6)
+
+
+def test_largest_code_change_in_either_order_and_sign():
+    a = code_values(comb_n_a=0.485e-3, comb_p_a=-0.404e-3)
+    b = code_values(comb_n_a=0.505e-3, comb_p_a=-0.388e-3)
+    assert measure.code_figures(code_values(), a)["code_current_change_pct"] == pytest.approx(3.0)
+    assert measure.code_figures(code_values(), b)["code_current_change_pct"] == pytest.approx(3.0)
+
+
+def test_codes_refuse_bad_input(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.code_figures(code_values(comb_p_a=0.0), code_values())
+    with pytest.raises(measure.MeasureError):
+        measure.code_figures(code_values(), code_values(y_v=float("nan")))
+    columns = {"code": [0, 15], **{name: [value, value] for name, value in code_values().items()}}
+    path = write_wrdata(tmp_path / "codes.txt", columns)
+    code, figures, error = run_cli("codes", path)
+    assert code == 0 and figures["code_current_change_pct"] == 0, error
+    del columns["cs_a"]
+    write_wrdata(path, columns)
+    assert run_cli("codes", path)[0] != 0
+    write_wrdata(path, {"code": [15, 0], **{name: [value, value] for name, value in code_values().items()}})
+    assert run_cli("codes", path)[0] != 0
+
+
+def test_positive_feedback_has_no_margin():
+    frequency = np.geomspace(1e3, 1e10, 400)
+    for lag in (1e7, -1e7):
+        # -100 with a small lead or lag: the phase starts just below or above 180 degrees
+        loop = -100 / (1 + 1j * frequency / 1e5) * np.exp(-1j * frequency / lag)
+        assert measure.loop_figures(frequency, loop)["pm_deg"] <= 0
