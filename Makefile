@@ -2,7 +2,7 @@
 PYTHON ?= python3
 CONFIG := signoff/frovane.toml
 
-.PHONY: all deps main test test-python signoff clean
+.PHONY: all deps main test test-python signoff signoff-core clean
 
 all: rtl
 
@@ -15,16 +15,21 @@ deps:
 	@$(PYTHON) -c "import pytest" 2>/dev/null || $(PYTHON) -m pip install -q pytest
 
 # the whole circuit at typical: search, latched code, gain and noise figure
-main: rtl deps
+main: rtl deps layout
 	signoff sim $(CONFIG) func --corner tt
 
 test-python: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-signoff: rtl deps
+# the benches simulate the extracted drawn core, so the layout is built first
+signoff: rtl deps layout
 	signoff run $(CONFIG)
 
-test: rtl test-python test-logic test-cosim signoff
+# the drawn core alone: DRC, LVS, extraction and its supply current
+signoff-core: layout
+	signoff run signoff/core.toml
+
+test: rtl test-python test-logic test-cosim signoff-core signoff
 
 clean:
 	rm -rf build/rtl build/logic build/signoff
@@ -33,3 +38,17 @@ clean:
 .PHONY: cs-sweep
 cs-sweep: deps
 	$(PYTHON) benches/cs_sweep.py
+
+# node transfer functions and noise shares at tt, outside CI; writes doc/node_record.md
+.PHONY: node-record
+node-record: deps
+	$(PYTHON) benches/node_record.py
+
+# the shortest benches at the crossings of the specification's ranges, outside CI; figures in build/crossings
+CROSSING_BENCHES := sparam stab startup oppoint balance
+.PHONY: crossings
+crossings: rtl deps layout
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.32 --out build/crossings/ss_1v32_cold
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ff_cold --at vdd=1.08 --at temp=105 --out build/crossings/ff_1v08_hot
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ss_passive_bcs --out build/crossings/ss_passive_bcs
+	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ff_passive_wcs --out build/crossings/ff_passive_wcs

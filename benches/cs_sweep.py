@@ -13,6 +13,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
+import search  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 FOLDER = ROOT / "build" / "cs_sweep"
@@ -105,27 +106,9 @@ def deck(factor, cells, head, probes):
     echoes = []
     for index, (label, path) in enumerate(probes):
         echoes += [f"let probe{index} = {path}", f'echo "op_{label} = $&probe{index}"']
-    return "\n".join(parts) + f"""
-Vdd vdd 0 {{vdd}}
-Vc0 code0 0 0
-Vc1 code1 0 0
-Vc2 code2 0 0
-Vc3 code3 0 {{vdd}}
-Vaz az 0 0
-Vclk cmp_clk 0 0
-Xdut rfin out code0 code1 code2 code3 az cmp_clk cmp vdd 0 frovane
-Vsource source 0 dc 0 ac 1
-Rs source rfin 50 noisy=0
-RL out 0 50 noisy=0
-.control
-op
-{chr(10).join(echoes)}
-noise v(out) Vsource lin 1 {FREQUENCY:g} {FREQUENCY:g} 1
-setplot noise1
-print all > noise.txt
-.endc
-.end
-"""
+    control = "\n".join(["op", *echoes, f"noise v(out) Vsource lin 1 {FREQUENCY:g} {FREQUENCY:g} 1",
+                         "setplot noise1", "print all > noise.txt"])
+    return "\n".join(parts) + "\n" + search.small_signal_body(8, control)
 
 
 def probes(text):

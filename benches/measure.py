@@ -440,6 +440,7 @@ def weight_figures(values, drive_n, drive_p, rs=50.0):
         "comb_p_ua": abs(values["comb_p_a"]) * 1e6,
         "loop_p_ua": abs(values["loop_a"]) * 1e6,
         "y_dc_v": values["y_v"],
+        "y_offset_mv": 1e3 * (values["y_v"] - values["vdd_v"] / 2),
     }
 
 
@@ -554,7 +555,6 @@ def main(argv=None):
     sparam.add_argument("file")
     sparam.add_argument("--band", nargs=2, type=float, default=[1e9, 5e9], metavar=("LOW", "HIGH"))
     sparam.add_argument("--stability-band", nargs=2, type=float, default=[1e8, 2e10], metavar=("LOW", "HIGH"))
-    sparam.add_argument("--weights", help="wrdata file of the reset code's operating point and gate drives")
 
     noise = commands.add_parser("nf", help="noise figure from a noise sweep")
     noise.add_argument("file")
@@ -588,8 +588,6 @@ def main(argv=None):
     try:
         if arguments.command == "sparam":
             figures = measure_sparam(arguments.file, arguments.band, arguments.stability_band)
-            if arguments.weights:
-                figures.update(measure_weights(arguments.weights))
         elif arguments.command == "nf":
             points = {}
             if arguments.at is not None:

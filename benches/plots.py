@@ -17,7 +17,7 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
 
 def save(figure, name, source):
-    figure.text(0.99, 0.01, f"schematic, {source}", ha="right", va="bottom", fontsize=7, color="0.4")
+    figure.text(0.99, 0.01, f"extracted core, {source}", ha="right", va="bottom", fontsize=7, color="0.4")
     figure.tight_layout()
     figure.savefig(OUT / name, dpi=90)
     plt.close(figure)

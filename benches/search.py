@@ -7,7 +7,8 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["ip/core.spice", "ip/sense.spice", "ip/frovane.spice"]
+# core comes in signoff's netlist, extracted from its layout; the levels above it are ours
+LEVELS = ["ip/sense.spice", "ip/frovane.spice"]
 VVP = ROOT / "build/rtl/trim_ctrl.vvp"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 
@@ -23,11 +24,11 @@ def environment():
         raise BenchError(f"{missing.args[0]} is not set; run this bench through signoff") from None
 
 
-def deck(title, body):
+def deck(title, body, levels=LEVELS):
     """A deck of the corner's header, the cells signoff gives, our levels and a body."""
     folder, header, netlist = environment()
     lines = [title, f'.include "{header}"', f'.include "{netlist}"']
-    lines += [f'.include "{ROOT / level}"' for level in LEVELS]
+    lines += [f'.include "{ROOT / level}"' for level in levels]
     return "\n".join(lines) + "\n" + body
 
 

@@ -15,15 +15,16 @@ Rs rfin 0 50
 RL out 0 50
 
 * The amplifier's input gate draws no current, so driving it through a large capacitor breaks the
-* loop there for AC while the loop still sets the operating point.
-Cbreak xdut.xcore.xcomb.ys inject 1
+* loop there for AC while the loop still sets the operating point. The node is named as in the
+* extracted core, which is flat.
+Cbreak xdut.xcore.xcomb_ys inject 1
 Vinject inject 0 dc 0 ac 1
 
 .control
 set wr_singlescale
 set wr_vecnames
 ac dec 20 1k 10g
-let loop_gain = -v(xdut.y)/v(xdut.xcore.xcomb.ys)
+let loop_gain = -v(xdut.y)/v(xdut.xcore.xcomb_ys)
 wrdata loop.txt loop_gain
 .endc
 .end

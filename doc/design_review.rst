@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each row below is a case that failed the plan, what was changed, and the run that covers it now. Rows 13 to 15 came from a second reading of the plan and the specification, and row 16 from a change of the plan made in this revision. Where a run is named, its figures are in `Records of this revision`_.
+The plan was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each row below is a case that failed the plan, what was changed, and the run that covers it now. Rows 13 to 15 came from a second reading of the plan and the specification, and row 16 from a change of the plan in the first circuit. Rows 17 to 21 are the second review's findings, and rows 22 to 24 came from the revised circuit. Row 25 is a cause from the plan's revision table. Where a run is named, its figures are in `Records of this revision`_.
 
 .. list-table::
    :header-rows: 1
@@ -92,6 +92,51 @@ The plan was reviewed against the specification before design work, by working c
      - blocks loop_margin
      - 5 kohm gate resistors and 15 pF on fb. The loop is broken for the stab bench at the amplifier's input gate, which draws no current, so the operating point stays closed.
      - bench stab, row loop_margin, at every corner
+   * - 17
+     - The balance moves only through (1+u)·abs(Z(y)). A 1.37:1 span of gm3 is worth about 1.4 dB over the 16 codes, and the CS output conductance rising with the code takes most of it back, so the balance can end flat or reversed (second review, finding 2.1).
+     - blocks trim
+     - The DAC multiplies its current by a constant ratio a code (r = 1.075, 2.8:1 over the range, about 1.8:1 in gm3 at tt), and a fixed rppd load of about 300 ohm sits at y. The least step per code is a project row beside balance_monotonic. It is still missed: the tone at the y tap rises by 1.9 dB over the range at tt but flattens at the top codes, where the CS devices approach velocity saturation.
+     - bench balance, rows balance_monotonic and balance_step, at every corner
+   * - 18
+     - The balance follows the pair's input conductance, cancellation follows Rs. A weak-inversion pair fed from a strong-inversion constant-gm current moves Gin by about 12 % each way over temperature (second review, finding 2.2).
+     - blocks trim at the temperature corners
+     - The pair now runs in moderate inversion on its own DC sources, where a PTAT current would move its gm by about 6 % each way. Its current comes from a constant-gm cell built from fingers of the pair's nMOS, which holds the pair's gm within +3.3 and -2.2 % over temperature at tt. The measured Gin still misses the plan's 20 mS within 5 % (doc/failures/pair-bias-temperature.md).
+     - bench oppoint (gin_ms) and sparam S11 at every corner
+   * - 19
+     - With the plan's noise shares, the lowest-NF point u* lies far outside any affordable DAC range, so the lowest-NF code is 15 and a passing part would have to latch 14 (second review, finding 2.3).
+     - blocks trim by construction, if the shares hold
+     - Decided by measurement. make cs-sweep scales the CS stage at tt, fits a, b and c and writes doc/cs_sweep.md. NF against code is printed by bench trim at every corner, and the attempts are recorded in doc/failures/trim-sensitivity.md.
+     - make cs-sweep (outside CI), bench trim
+   * - 20
+     - With the y DC loop driving the CS pMOS, half of every code step waits for the loop, and a four-code step leaves about one code unsettled at the strobe (second review, finding 2.4).
+     - blocks trim
+     - The DAC feeds both CS devices (the pMOS through one CS nMOS finger into its diode), and the loop drives its own pMOS at y. A code step now moves the combiner currents by at most 0.55 % and y by at most 11 mV over the whole range.
+     - bench oppoint, row code_isolation; func prints the detector difference at each strobe
+   * - 21
+     - The drain budget lets the common-gate path lag about 27 degrees at 5 GHz, and the combiner device's own gate sets a floor on RD·C (second review, finding 2.5).
+     - costs margin
+     - Not met. At tt on the schematic, dn lags x by 67 degrees and dp by 75 degrees at 5 GHz (RD 810 ohm with about 42 fF, plus the boost's own 33 degree lag), against the 25 degree path-phase budget. It stays open with the gain and nf rows (doc/failures/gain-rolloff.md).
+     - sparam gain at 5 GHz, func nf_max_db
+   * - 22
+     - The common-gate pair sharing its source x needs VGS,n + VSG,p of 1.1 to 1.3 V at 0.2 mA at ss_cold (a stack sweep on the schematic), more than the 1.08 V supply. This is a change to the plan's cell table, where the pair shares x.
+     - blocks s11, gain, nf at ss_cold
+     - Each device of the pair has its own DC source, the nMOS through 1 kohm to vss and the pMOS through 1 kohm from vdd onto xp, and 5.4 pF joins x and xp at RF. The pair now runs at 73 % of its tt current at ss_cold.
+     - bench oppoint (pair_n_ua, pair_p_ua) and sparam S11 at every corner
+   * - 23
+     - The CS pMOS at up to 130 uA/um needed nearly the whole supply at ss_hot, so its mirror and the cascode bias fell out of saturation, the two CS currents differed by up to 0.64 mA and the y DC loop sat at its limits at three corners.
+     - blocks loop_margin, code_isolation
+     - The pMOS side copies bcsn through one CS nMOS finger, the CS pMOS has twice the width, the cascodes match the CS nMOS, the fixed load sits y below half the supply and the loop pMOS covers 0.05 to 0.55 mA (doc/failures/cs-mirror-headroom.md).
+     - bench stab at every corner, bench oppoint
+   * - 24
+     - The extracted core held every transistor finger as its own device, and the search ran too long for CI. It also changes the RF model's gate capacitance and resistance.
+     - costs CI time
+     - make layout merges the parallel fingers of Magic's netlist back into devices of at most 12 fingers. The benches simulate that netlist, with all of Magic's capacitance (doc/failures/extracted-fingers.md).
+     - tests/test_merge_fingers.py; every bench on the extracted core
+   * - 25
+     - The first circuit had wn·RDn = 5.8 and wp·RDp = 2.0 against gm3·Rs = 1.8, so no code cancelled either device of the pair (the plan's revision table).
+     - blocks nf, trim
+     - Both combiner devices take their own mirrors, and the pMOS/nMOS widths set wn·RDn = wp·RDp. The two products now agree within 0.8 % at tt and ss_hot but differ by 9.3 % at ss_cold and 7.1 % at ff_cold, because the nMOS and pMOS gm ratio moves with process and temperature while both mirrors carry a fixed current. The weights row stays open.
+     - bench oppoint, row weights, at every corner
 
 Records of this revision
 ------------------------

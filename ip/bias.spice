@@ -57,7 +57,7 @@ XMC1 bcombn bcombn vss vss sg13_lv_nmos w=0.5u l=0.13u   ; reference of the comb
 XMC2 bcombp bcombn vss vss sg13_lv_nmos w=0.5u l=0.13u   ; 1:1 copy for the pMOS side
 XMC3 bcombp bcombp vdd vdd sg13_lv_pmos w=2u l=0.13u     ; reference of the combiner pMOS
 XMO0 bbuf iref vdd vdd sg13_lv_pmos w=40u l=1u ng=20  ; 100 uA
-XMO1 bbuf bbuf vss vss sg13_lv_nmos w=2u l=0.5u       ; 1:100 to the buffer sink
+XMO1 bbuf bbuf vss vss sg13_lv_nmos w=1.6u l=0.25u    ; 1:70 to the buffer sink, same L so the ratio holds over corners
 XMD0 bdet iref vdd vdd sg13_lv_pmos w=4u l=1u ng=2    ; 10 uA
 XMD1 bdet bdet vss vss sg13_lv_nmos w=2u l=1u         ; reference of the detector mirrors
 

@@ -4,11 +4,11 @@ XCn dn ng cap_cmim w=13u l=13u   ; 0.25 pF against a few fF of gate
 XCp dp pg cap_cmim w=13u l=13u
 XRn bcombn ng vss rppd w=0.5u l=20u
 XRp bcombp pg vss rppd w=0.5u l=20u
-XMn y ng vss vss sg13_lv_nmos w=6u l=0.13u ng=3 rfmode=1     ; strong inversion, weight wn on dn, 12 times bcombn
-XMp y pg vdd vdd sg13_lv_pmos w=20u l=0.13u ng=10 rfmode=1   ; weight wp on dp, wp·RDp equal to wn·RDn
+XMn y ng vss vss sg13_lv_nmos w=5.7u l=0.13u ng=3 rfmode=1   ; weight wn on dn, wn·RDn within 1 % of wp·RDp at tt
+XMp y pg vdd vdd sg13_lv_pmos w=20u l=0.13u ng=5 rfmode=1   ; weight wp on dp, wp·RDp equal to wn·RDn, 4 um fingers for less gate on dp
 * fixed load, Thevenin to half the supply
-XRup vdd y vss rppd w=4u l=7.5u    ; 500 ohm up and 740 ohm down, about 300 ohm at y
-XRdn y vss vss rppd w=4u l=11u     ; the pull-up carries the nMOS side's surplus
+XRup vdd y vss rppd w=4u l=11u     ; 730 ohm up and 510 ohm down, about 300 ohm at y
+XRdn y vss vss rppd w=4u l=7.6u    ; sits y below half the supply, so the loop pMOS always conducts
 * DC loop: holds y at half the supply with a small pMOS carrying only the imbalance
 XRy y ys vss rppd w=0.5u l=20u        ; 10k, keeps the tone off the amplifier
 XRr1 vdd ref vss rppd w=0.5u l=40u    ; reference divider, half the supply
@@ -18,6 +18,6 @@ XMa1 m ys tail vss sg13_lv_nmos w=10u l=0.5u ng=2
 XMa2 fb ref tail vss sg13_lv_nmos w=10u l=0.5u ng=2   ; y above ref raises fb and cuts the trim pMOS
 XMl1 m m vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
 XMl2 fb m vdd vdd sg13_lv_pmos w=4u l=0.5u ng=2
-XMy y fb vdd vdd sg13_lv_pmos w=16u l=0.5u ng=8     ; imbalance only, long channel keeps its gm small
+XMy y fb vdd vdd sg13_lv_pmos w=32u l=0.2u ng=16   ; 0.03 to 0.65 mA over codes and corners with fb above 0.3 V, short for a small drain on y
 XCfb fb vss cap_cmim w=60u l=60u
 .ends combiner

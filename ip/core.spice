@@ -4,11 +4,4 @@ Xcg x gn gp dn dp bcgn bcgp vdd vss cg_stage
 Xff x gn gp bff vdd vss feedforward
 Xcs x y bcsn bcsp vdd vss cs_stage
 Xcomb dn dp y bcombn bcombp vdd vss combiner
-* estimated wire loads
-Cwx x vss 20f
-Cwgn gn vss 5f
-Cwgp gp vss 5f
-Cwdn dn vss 5f
-Cwdp dp vss 5f
-Cwy y vss 15f
 .ends core

@@ -2,8 +2,8 @@
 .subckt sense dn y az clk q bdet vdd vss
 
 * taps
-XCTDN dn tdn cap_cmim w=3.6u l=3.6u ; dn tap, 20 fF
-XCTY y ty cap_cmim w=2.5u l=2.5u ; y tap, 10 fF
+XCTDN dn tdn cap_cmim w=3.8u l=3.8u ; dn tap, 22 fF
+XCTY y ty cap_cmim w=3.9u l=3.9u ; y tap, 23 fF, balance near code 7 at tt
 
 * detector input bias
 XRTDN tdn vss vss rppd w=0.5u l=78u ; 40 kohm to 0 V, under 0.1 % loss at 2.4 GHz

@@ -13,30 +13,47 @@ IMAGE = globals().get("image", "")
 # Transistor rows, left to right, by instance name (wildcards allowed). A group's devices
 # are split into the given number of units each and interleaved about the group's centre,
 # so that they share one centroid. Transistors missing here go to the end of their row.
+# Devices on the gain nets come first, nearest the trunks at the left.
 NMOS_ROW = [
     [("Xcg.XMn1", 1)],
-    [("Xff.XMn", 1)],
-    [("Xcs.XMn?", 1), ("Xcomb.XMn", 1)],
     [("Xcs.XMk?", 1)],
+    [("Xcs.XMn?", 1), ("Xcomb.XMn", 1)],
+    [("Xff.XMn", 1)],
     [("Xcs.XMbd", 1)],
     [("Xcomb.XMt", 1)],
     [("Xcomb.XMa1", 2), ("Xcomb.XMa2", 2)],
 ]
 PMOS_ROW = [
     [("Xcg.XMp1", 1)],
-    [("Xff.XMp", 1)],
     [("Xcs.XMp?", 1), ("Xcomb.XMp", 2)],
+    [("Xcomb.XMy", 1)],
+    [("Xff.XMp", 1)],
     [("Xcs.XMbp", 1)],
     [("Xcomb.XMl1", 2), ("Xcomb.XMl2", 2)],
-    [("Xcomb.XMy", 1)],
 ]
 
-# Routing: stubs rise on Metal4 from each pin to its net's Metal3 track in the channel
-# above the row; nets that reach several channels are joined by Metal4 trunks on the left.
+# The nets whose capacitance sets the gain at the top of the band, most costly first: y
+# comes before the drains because the sparam bench at tt gained more from a short y track
+# than from shorter dn and dp tracks. Capacitors whose top plates share one of them stand
+# side by side in one row below the transistors.
+GAIN_NETS = ["y", "dn", "dp", "x", "gn", "gp"]
+# These and the other nets that carry the signal (the pMOS pair's source, the feedforward
+# output and the gates behind the coupling capacitors) run on Metal5 tracks, the highest
+# routing metal, with Metal4 stubs and trunks, all at minimum width. Their tracks lie
+# lowest in each channel and their trunks nearest the rows, in this order. The other
+# nets run on Metal3 tracks and Metal4 trunks further out.
+RF_NETS = GAIN_NETS + ["Xcg.xp", "Xff.out", "Xcs.ng", "Xcs.pg", "Xff.ng", "Xff.pg"]
+
+# Routing: stubs rise on Metal4 from each pin to its net's track in the channel above the
+# row; nets that reach several channels are joined by trunks on the left.
 TRACK_PITCH = 0.9
 TRACK_WIDTH = 0.4
 STUB_WIDTH = 0.3
 TRUNK_PITCH = 1.0
+RF_WIDTH = 0.2          # Metal4 and Metal5 minimum width
+RF_TRACK_PITCH = 1.8     # RF tracks and trunks this far apart, to keep them from coupling
+RF_TRUNK_PITCH = 3.0
+TOP_BRIDGE = 2.0        # TopMetal1 joining MIM top plates on one net
 PAD = 0.39
 CAPACITOR_ROW_WIDTH = 140.0
 UNIT_GAP = 2.6
@@ -47,7 +64,7 @@ LAYERS = {
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
     "TopVia1": (125, 0), "TopMetal1": (126, 0),
-    "Metal3.pin": (30, 2), "Metal3.text": (30, 25),
+    "Metal3.pin": (30, 2), "Metal3.text": (30, 25), "Metal5.pin": (67, 2), "Metal5.text": (67, 25),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
@@ -275,74 +292,120 @@ def mos_row(plan, devices, pmos):
     return terminals, max(t[1] for t in terminals) + 0.6
 
 
-def resistor_row(names, devices):
-    terminals, x = [], 0.0
-    for name in names:
-        device = devices[name]
-        w, l = device["params"]["w"] * 1e6, device["params"]["l"] * 1e6
-        place("rppd", {"w": um(device["params"]["w"]), "l": um(device["params"]["l"]), "b": 0}, x, 0)
-        centre, jog = x + w / 2, snap(x + w + 0.8)
-        a, b = device["nets"][:2]
-        square("Metal1", centre, l + 0.28, PAD)
-        terminals.append((centre, l + 0.28, a, "Metal1"))
-        via("Metal1", centre, -0.28)
-        box("Metal2", centre, -0.28 - 0.2, jog, -0.28 + 0.2)
-        terminals.append((jog, -0.28, b, "Metal2"))
-        x += w + 1.8
-    return terminals, max(devices[n]["params"]["l"] * 1e6 for n in names) + 0.8
+def resistor_at(device, x, y, terminals):
+    """A resistor standing at (x, y); returns the next free x. A signal net goes to the upper end."""
+    w, l = device["params"]["w"] * 1e6, device["params"]["l"] * 1e6
+    place("rppd", {"w": um(device["params"]["w"]), "l": um(device["params"]["l"]), "b": 0}, x, y)
+    centre, jog = x + w / 2, snap(x + w + 0.8)
+    a, b = device["nets"][:2]
+    if b in RF_NETS and a not in RF_NETS:
+        a, b = b, a     # a resistor's ends are alike
+    square("Metal1", centre, y + l + 0.28, PAD)
+    terminals.append((centre, y + l + 0.28, a, "Metal1"))
+    via("Metal1", centre, y - 0.28)
+    box("Metal2", centre, y - 0.28 - 0.2, jog, y - 0.28 + 0.2)
+    terminals.append((jog, y - 0.28, b, "Metal2"))
+    return x + w + 1.8
 
 
-def capacitor_row(names, devices):
-    """MIM capacitors with both plates brought out on their upper side."""
-    terminals, x = [], 0.0
+def capacitor_at(device, x, y, terminals, last):
+    """A MIM capacitor at (x, y) with both plates brought out at its upper left corner;
+    returns the next free x. When the neighbour on the left has the same top plate net
+    (`last`), a TopMetal1 bridge joins the two plates and this one is not brought out."""
+    w, l = device["params"]["w"] * 1e6, device["params"]["l"] * 1e6
+    place("cmim", {"w": um(device["params"]["w"]), "l": um(device["params"]["l"])}, x, y)
+    top, bottom = device["nets"][:2]
+    box("Metal5", x, y + l + 0.5, x + 1.0, y + l + 2.2)
+    terminals.append((x + 0.5, y + l + 1.9, bottom, "Metal5"))
+    if last and last[0] == top:
+        low = max(y, last[2]) + 1.0
+        box("TopMetal1", last[1] - 1.0, low, x + 1.0, low + TOP_BRIDGE)
+    else:
+        box("TopMetal1", x + 2.0, y + l - 1.0, x + 4.0, y + l + 4.0)
+        terminals.append((x + 3.0, y + l + 3.2, top, "TopMetal1"))
+    return x + w + 4.0
+
+
+def passive_row(names, devices):
+    """Resistors and MIM capacitors side by side, in the given order. Each stands at the
+    top of the row, so that its upper terminals are next to the channel."""
+    def height_of(device):
+        return device["params"]["l"] * 1e6 + (0.8 if device["model"] == "rppd" else 4.2)
+
+    terminals, x, last = [], 0.0, None
+    height = max(height_of(devices[n]) for n in names)
     for name in names:
         device = devices[name]
-        w, l = device["params"]["w"] * 1e6, device["params"]["l"] * 1e6
-        place("cmim", {"w": um(device["params"]["w"]), "l": um(device["params"]["l"])}, x, 0)
-        top, bottom = device["nets"][:2]
-        box("Metal5", x, l + 0.5, x + 1.0, l + 2.2)
-        terminals.append((x + 0.5, l + 1.9, bottom, "Metal5"))
-        box("TopMetal1", x + w - 3.0, l - 1.0, x + w - 1.0, l + 4.0)
-        terminals.append((x + w - 2.0, l + 3.2, top, "TopMetal1"))
-        x += w + 4.0
-    return terminals, max(devices[n]["params"]["l"] * 1e6 for n in names) + 4.2
+        y = snap(height - height_of(device))
+        if device["model"] == "rppd":
+            x, last = resistor_at(device, x, y, terminals), None
+        else:
+            right = x + device["params"]["w"] * 1e6
+            x = capacitor_at(device, x, y, terminals, last)
+            last = (device["nets"][0], right, y)
+    return terminals, height
 
 
 # Routing
 
+def track_order(net):
+    return (RF_NETS.index(net), "") if net in RF_NETS else (len(RF_NETS), net)
+
+
 def channel_tracks(terminals, y0):
-    nets = sorted({t[2] for t in terminals})
-    return {net: snap(y0 + 0.8 + n * TRACK_PITCH) for n, net in enumerate(nets)}, 1.6 + len(nets) * TRACK_PITCH
+    """One track per net in the channel; the RF nets' lie lowest, nearest the pins."""
+    ys, y = {}, y0 + 0.8
+    for net in sorted({t[2] for t in terminals}, key=track_order):
+        ys[net] = snap(y)
+        y += RF_TRACK_PITCH if net in RF_NETS else TRACK_PITCH
+    return ys, y + 0.8 - y0
 
 
 def route(rows, ports):
-    """Stubs, tracks and trunks; a port is labelled on its highest track."""
+    """Stubs, tracks and trunks; a port is labelled on its highest track. RF tracks run on
+    Metal5 and RF trunks on Metal4 at minimum width, the other tracks on Metal3."""
     pieces = {}
     for terminals, channel_y in rows:
         ys, _ = channel_tracks(terminals, channel_y)
         for x, y, net, bottom in terminals:
             stack(bottom, x, y)
-            box("Metal4", x - STUB_WIDTH / 2, y, x + STUB_WIDTH / 2, ys[net] + 0.25)
-            square("Via3", x, ys[net], 0.19)
+            width = RF_WIDTH if net in RF_NETS else STUB_WIDTH
+            box("Metal4", x - width / 2, y, x + width / 2, ys[net] + 0.25)
+            if net in RF_NETS:
+                via("Metal4", x, ys[net])
+            else:
+                square("Via3", x, ys[net], 0.19)
         for net, y in ys.items():
             xs = [t[0] for t in terminals if t[2] == net]
             pieces.setdefault(net, []).append([y, min(xs), max(xs)])
     left = min(p[1] for found in pieces.values() for p in found)
-    trunks = sorted(net for net, found in pieces.items() if len(found) > 1)
+    trunks = sorted((net for net, found in pieces.items() if len(found) > 1), key=track_order)
+    rf_trunks = [net for net in trunks if net in RF_NETS]
     for n, net in enumerate(trunks):
-        x = snap(left - 2.0 - n * TRUNK_PITCH)
         ys = [p[0] for p in pieces[net]]
-        box("Metal4", x - 0.2, min(ys) - 0.25, x + 0.2, max(ys) + 0.25)
+        if net in RF_NETS:
+            x = snap(left - 2.0 - n * RF_TRUNK_PITCH)
+            box("Metal4", x - RF_WIDTH / 2, min(ys) - 0.2, x + RF_WIDTH / 2, max(ys) + 0.2)
+            for piece in pieces[net]:
+                via("Metal4", x, piece[0])
+        else:
+            x = snap(left - 2.0 - len(rf_trunks) * RF_TRUNK_PITCH - (n - len(rf_trunks)) * TRUNK_PITCH)
+            box("Metal4", x - 0.2, min(ys) - 0.25, x + 0.2, max(ys) + 0.25)
+            for piece in pieces[net]:
+                square("Via3", x, piece[0], 0.19)
         for piece in pieces[net]:
-            square("Via3", x, piece[0], 0.19)
             piece[1] = x
     for net, found in pieces.items():
         for y, x0, x1 in found:
-            box("Metal3", x0 - 0.25, y - TRACK_WIDTH / 2, x1 + 0.25, y + TRACK_WIDTH / 2)
+            if net in RF_NETS:
+                box("Metal5", x0 - RF_WIDTH / 2, y - RF_WIDTH / 2, x1 + RF_WIDTH / 2, y + RF_WIDTH / 2)
+            else:
+                box("Metal3", x0 - 0.25, y - TRACK_WIDTH / 2, x1 + 0.25, y + TRACK_WIDTH / 2)
     for net in ports:
         y, x0, x1 = max(pieces[net])
-        box("Metal3.pin", x0 - 0.25, y - TRACK_WIDTH / 2, x1 + 0.25, y + TRACK_WIDTH / 2)
-        core.shapes(layer["Metal3.text"]).insert(pya.DText(net, pya.DTrans(snap((x0 + x1) / 2), y)))
+        metal, width = ("Metal5", RF_WIDTH) if net in RF_NETS else ("Metal3", TRACK_WIDTH)
+        box(metal + ".pin", x0 - width / 2, y - width / 2, x1 + width / 2, y + width / 2)
+        core.shapes(layer[metal + ".text"]).insert(pya.DText(net, pya.DTrans(snap((x0 + x1) / 2), y)))
 
 
 def picture(path):
@@ -362,24 +425,53 @@ def main():
         raise RuntimeError(f"no drawing for {sorted(unknown)}")
     resistors = [n for n, d in devices.items() if d["model"] == "rppd"]
     capacitors = [n for n, d in devices.items() if d["model"] == "cap_cmim"]
-    # capacitor rows packed tallest first, alternately below and above the other rows
+
+    def on_rf(name):
+        return any(net in RF_NETS for net in devices[name]["nets"][:2])
+
+    def rf_first(name):
+        return (min(track_order(net) for net in devices[name]["nets"][:2]), name)
+
+    # Capacitors whose top plates share a gain net stand side by side in one row, joined on
+    # TopMetal1, below the transistors, with the resistors on that net at the left end.
+    # Every other resistor or capacitor on a gain net stands in the signal row between the
+    # nMOS and pMOS rows, grouped by net, so that each gain net has short trunks to both
+    # transistor rows. The remaining resistors and capacitors on signal nets stand above
+    # the pMOS row, and the bias resistors above them.
+    tops = [devices[n]["nets"][0] for n in capacitors]
+    chained = sorted((n for n in capacitors if devices[n]["nets"][0] in GAIN_NETS
+                      and tops.count(devices[n]["nets"][0]) > 1),
+                     key=lambda n: (track_order(devices[n]["nets"][0]), -devices[n]["params"]["w"], n))
+    chained_nets = {devices[n]["nets"][0] for n in chained}
+    chained = [n for n in resistors if chained_nets & set(devices[n]["nets"][:2])] + chained
+    signal = sorted((n for n in resistors + capacitors if n not in chained
+                     and any(net in GAIN_NETS for net in devices[n]["nets"][:2])), key=rf_first)
+    rf_caps = sorted((n for n in capacitors if on_rf(n) and n not in chained + signal), key=rf_first)
+    rf_resistors = sorted((n for n in resistors if on_rf(n) and n not in chained + signal), key=rf_first)
+    # the other capacitors, packed tallest first, alternately below and above all the rows
     packed, width = [[]], 0.0
-    for name in sorted(capacitors, key=lambda n: -devices[n]["params"]["l"]):
+    for name in sorted((n for n in capacitors if not on_rf(n)), key=lambda n: -devices[n]["params"]["l"]):
         size = devices[name]["params"]["w"] * 1e6 + 4.0
         if packed[-1] and width + size > CAPACITOR_ROW_WIDTH:
             packed.append([])
             width = 0.0
         packed[-1].append(name)
         width += size
+    packed = [names for names in packed if names]
 
-    def capacitors_in(names):
-        return 0.8, lambda: capacitor_row(names, devices)
+    def passives_in(names):
+        return 0.8, lambda: passive_row(names, devices)
 
-    builders = [capacitors_in(names) for names in packed[0::2]]
-    builders += [(2.6, lambda: mos_row(NMOS_ROW, devices, False)),
-                 (2.6, lambda: mos_row(PMOS_ROW, devices, True)),
-                 (0.8, lambda: resistor_row(resistors, devices))]
-    builders += [capacitors_in(names) for names in packed[1::2]]
+    builders = [passives_in(names) for names in packed[0::2]]
+    builders += [passives_in(chained)] if chained else []
+    builders += [(2.6, lambda: mos_row(NMOS_ROW, devices, False))]
+    builders += [passives_in(signal)] if signal else []
+    builders += [(2.6, lambda: mos_row(PMOS_ROW, devices, True))]
+    builders += [passives_in(rf_resistors)] if rf_resistors else []
+    builders += [passives_in(rf_caps)] if rf_caps else []
+    other = [n for n in resistors if n not in chained + signal + rf_resistors]
+    builders += [passives_in(other)] if other else []
+    builders += [passives_in(names) for names in packed[1::2]]
     rows, bottom = [], 0.0
     for depth, build in builders:
         origin[0] = base = snap(bottom + depth)

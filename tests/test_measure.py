@@ -432,6 +432,12 @@ def test_weights_by_hand():
     assert figures["gin_ms"] == pytest.approx(20.0)
     assert figures["pair_p_ua"] == pytest.approx(300)
     assert figures["loop_p_ua"] == pytest.approx(20)
+    assert figures["y_offset_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_y_offset_sign():
+    assert measure.weight_figures(weight_values(y_v=0.85), 2 + 0j, 2 + 0j)["y_offset_mv"] == pytest.approx(250)
+    assert measure.weight_figures(weight_values(y_v=0.5), 2 + 0j, 2 + 0j)["y_offset_mv"] == pytest.approx(-100)
 
 
 def test_weight_mismatch_in_either_order():

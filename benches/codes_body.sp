@@ -1,8 +1,4 @@
-Frovane operating point at the lowest and highest code
-.include ../ip/core.spice
-.include ../ip/sense.spice
-.include ../ip/frovane.spice
-
+* CG path and combiner currents at the lowest and highest code, schematic core
 Vdd vdd 0 {vdd}
 Vc0 code0 0 0
 Vc1 code1 0 0

@@ -1,0 +1,140 @@
+"""Merge the parallel transistor fingers of an extracted netlist into multi-finger devices.
+
+Magic writes every finger of a drawn transistor as its own device. The benches run long
+transients on the whole IP, and about 230 single-finger RF devices made the search about
+ten times slower than the schematic, so fingers that share all four nets, model and
+length are joined again, at most MAX_FINGERS to a device as in the schematic. Wiring
+capacitors, resistors and MIM capacitors pass through unchanged.
+
+    python3 layout/merge_fingers.py EXTRACTED.spice MERGED.spice
+"""
+
+import math
+import re
+import sys
+from collections import OrderedDict
+
+MAX_FINGERS = 12
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+SUMMED = ("w", "ad", "as", "pd", "ps")
+SCALE = {"": 1.0, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+class NetlistError(Exception):
+    pass
+
+
+def value(text):
+    match = re.fullmatch(r"([-+]?\d*\.?\d+(?:[eE][-+]?\d+)?)([fpnum]?)", text)
+    if not match:
+        raise NetlistError(f"cannot read the value {text!r}")
+    return float(match[1]) * SCALE[match[2]]
+
+
+def microns(number):
+    return f"{number * 1e6:.6g}u"
+
+
+def square_microns(number):
+    return f"{number * 1e12:.6g}p"
+
+
+def parse_mos(line):
+    fields = line.split()
+    if len(fields) < 6 or fields[5] not in MOS_MODELS:
+        return None
+    drain, gate, source, body, model = fields[1:6]
+    parameters = OrderedDict()
+    for item in fields[6:]:
+        if "=" not in item:
+            raise NetlistError(f"a transistor parameter without '=': {line.strip()}")
+        name, text = item.split("=", 1)
+        parameters[name.lower()] = text
+    for name in ("w", "l"):
+        if name not in parameters:
+            raise NetlistError(f"a transistor without {name}: {line.strip()}")
+    if int(parameters.get("ng", "1")) != 1:
+        raise NetlistError(f"a transistor that is already multi-finger: {line.strip()}")
+    # drain and source are the same diffusion, so a finger drawn the other way round is parallel
+    ends = tuple(sorted((drain, source)))
+    key = (model, ends, gate, body, parameters["l"], parameters.get("rfmode", "0"), parameters.get("pre_layout", ""))
+    return key, (drain, gate, source, body), parameters
+
+
+def merged_device(name, nets, model, fingers):
+    total = {field: sum(value(finger[field]) for finger in fingers) for field in SUMMED if field in fingers[0]}
+    first = fingers[0]
+    words = [name, *nets, model]
+    for field, text in first.items():
+        if field in ("w", "pd", "ps"):
+            words.append(f"{field}={microns(total[field])}")
+        elif field in ("ad", "as"):
+            words.append(f"{field}={square_microns(total[field])}")
+        else:
+            words.append(f"{field}={text}")
+    words.append(f"ng={len(fingers)}")
+    return " ".join(words)
+
+
+def merge(lines):
+    """The netlist with its parallel MOS fingers joined; raises NetlistError on what it cannot read."""
+    groups = OrderedDict()
+    out = []
+    inside = False
+    for line in lines:
+        stripped = line.strip()
+        lower = stripped.lower()
+        if lower.startswith(".subckt"):
+            if inside:
+                raise NetlistError("a second .subckt before .ends")
+            inside = True
+            out.append(line.rstrip("\n"))
+            continue
+        if lower.startswith(".ends"):
+            if not inside:
+                raise NetlistError(".ends without .subckt")
+            for index, ((model, _, _, _, _, _, _), (nets, fingers)) in enumerate(groups.items()):
+                parts = math.ceil(len(fingers) / MAX_FINGERS)
+                size = math.ceil(len(fingers) / parts)
+                for part in range(parts):
+                    chunk = fingers[part * size:(part + 1) * size]
+                    out.append(merged_device(f"XM{index}_{part}", nets, model, chunk))
+            out.append(line.rstrip("\n"))
+            inside = False
+            continue
+        if inside and stripped[:1].upper() == "X":
+            parsed = parse_mos(stripped)
+            if parsed:
+                key, nets, parameters = parsed
+                if key in groups:
+                    groups[key][1].append(parameters)
+                else:
+                    groups[key] = (nets, [parameters])
+                continue
+        out.append(line.rstrip("\n"))
+    if inside:
+        raise NetlistError("the netlist ends inside its .subckt")
+    if not groups:
+        raise NetlistError("no transistor was found")
+    return out
+
+
+def main(argv):
+    if len(argv) != 3:
+        print(__doc__.strip().splitlines()[-1].strip(), file=sys.stderr)
+        return 2
+    try:
+        with open(argv[1]) as source:
+            text = source.read().splitlines()
+        merged = merge(text)
+    except (OSError, NetlistError) as error:
+        print(f"merge_fingers: {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    header = "* generated by layout/merge_fingers.py from Magic's extraction; fingers merged, capacitors unchanged"
+    with open(argv[2], "w") as target:
+        target.write("\n".join([header] + merged) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
