@@ -45,10 +45,11 @@ node-record: deps
 	$(PYTHON) benches/node_record.py
 
 # the shortest benches at the crossings of the specification's ranges, outside CI; figures in build/crossings
+# A missed row at a crossing is a finding to record, so make carries on to the next crossing.
 CROSSING_BENCHES := sparam stab startup oppoint balance
 .PHONY: crossings
 crossings: rtl deps layout
-	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.32 --out build/crossings/ss_1v32_cold
-	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ff_cold --at vdd=1.08 --at temp=105 --out build/crossings/ff_1v08_hot
-	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ss_passive_bcs --out build/crossings/ss_passive_bcs
-	signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ff_passive_wcs --out build/crossings/ff_passive_wcs
+	-signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ss_cold --at vdd=1.32 --out build/crossings/ss_1v32_cold
+	-signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ff_cold --at vdd=1.08 --at temp=105 --out build/crossings/ff_1v08_hot
+	-signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ss_passive_bcs --out build/crossings/ss_passive_bcs
+	-signoff sim signoff/crossings.toml $(CROSSING_BENCHES) --corner ff_passive_wcs --out build/crossings/ff_passive_wcs

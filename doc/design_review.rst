@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each row below is a case that failed the plan, what was changed, and the run that covers it now. Rows 13 to 15 came from a second reading of the plan and the specification, and row 16 from a change of the plan in the first circuit. Rows 17 to 21 are the second review's findings, and rows 22 to 24 came from the revised circuit. Row 25 is a cause from the plan's revision table. Where a run is named, its figures are in `Records of this revision`_.
+The plan was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each row below is a case that failed the plan, what was changed, and the run that covers it now. Rows 13 to 15 came from a second reading of the plan and the specification, and row 16 from a change of the plan in the first circuit. Rows 17 to 21 are the second review's findings, and rows 22 to 24 came from the revised circuit. The figures in rows 1 to 16 are those of the first circuit. Its drain resistors (row 3 and 5) are now 810 ohm, and its pair bias (row 2) was replaced as row 22 describes. Row 25 is a cause from the plan's revision table. Where a run is named, its figures are in `Records of this revision`_.
 
 .. list-table::
    :header-rows: 1
@@ -141,16 +141,16 @@ The plan was reviewed against the specification before design work, by working c
 Records of this revision
 ------------------------
 
-Every figure here is from the schematic, in the sign-off run of this revision (`signoff run signoff/frovane.toml`) unless another run is named.
+The benches simulate the extracted core (Magic's netlist with its fingers merged) and the schematic of every other cell. The figures below come from single bench runs of this revision (`signoff sim signoff/frovane.toml BENCH --corner CORNER`) unless another run is named.
 
-NF against code (row 7)
-   From bench trim at tt, mismatch sample 1. NF at 2.4 GHz falls monotonically from 5.85 dB at code 0 to 5.50 dB at code 15, 0.01 to 0.04 dB a code, so the lowest-NF code is 15, at the top of the range. The curve is flat enough that codes 12 to 15 lie within 0.05 dB of each other. The other samples at tt and the other corners have the same shape (build/signoff/frovane/spec/trim/\*/nf_by_code.txt).
+NF against code (rows 7 and 19)
+   From dev .noise runs of the whole IP at every code at tt, schematic. NF at 2.4 GHz falls from 5.31 dB at code 0 to 4.89 dB at code 15, and codes 13 to 15 lie within 0.01 dB of each other, so the lowest-NF code is 15. Bench trim prints the same curve on the extracted core for every sample (build/signoff/frovane/spec/trim/\*/nf_by_code.txt).
 
-Common-gate stack at ss_cold (row 2)
-   From bench sparam at ss_cold: x at 0.575 V, gn and bcgn at 1.046 V, gp at 0.022 V, dn at 1.051 V and dp at 0.029 V, with 54 uA in the pair against 188 uA at tt. The replica's current source keeps only 34 mV on a 1.08 V supply, so the pair is starved at ss_cold, although S11 there is -8.7 dB and meets its row.
+Common-gate pair at ss_cold (rows 2 and 22)
+   From bench oppoint. The pair's nMOS carries 158 uA and its pMOS 152 uA at ss_cold, against 216 and 221 uA at tt, which is 73 % and 69 %.
 
 Search with test_en held low (row 10)
-   From benches/func.py --test-level 0 at tt, run by hand in a folder prepared as signoff prepares one. The controller came out of reset and never started: the bench printed done 0, fail 0 and code 8 (the reset code) and no gain or noise figure, and exited 0.
+   From benches/func.py --test-level 0 at tt on the first circuit, run by hand in a folder prepared as signoff prepares one. The controller came out of reset and never started: the bench printed done 0, fail 0 and code 8 (the reset code) and no gain or noise figure, and exited 0. It was not repeated on this revision.
 
-Detector difference at each strobe (row 11)
-   From bench func at tt. The controller tried codes 8, 4, 6 and 7 and ran its range check at 7, and the detector difference (dn detector less y detector) at the five strobes was -0.792, -0.902, -0.849, -0.808 and -0.820 mV. That is about 0.03 mV a code, and the comparator's decisions put the balance between codes 7 and 8. The search latched code 7 with done 1 and fail 0, and the tone gain at that code was 10.77 dB.
+Detector difference at each strobe (rows 11 and 20)
+   From bench func at tt. The controller latched code 6 with done 1 and fail 0, and the detector difference (dn detector less y detector) at the five strobes was -0.522, -1.268, -0.897, -0.697 and -0.895 mV. The tone gain at that code was 13.0 dB.

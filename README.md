@@ -1,6 +1,6 @@
 # Frovane
 
-Frovane is a 1 to 5 GHz single-ended noise-cancelling low-noise amplifier for the receive path of a multi-standard radio, on IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -40 to 105 C). A complementary common-gate pair matches the 50-ohm source, and an active feedforward inverter boosts its transconductance, so the match needs a branch current of only 0.19 mA and the drain resistors can be large. A complementary common-source stage senses the same input node and cancels the common-gate stage's noise at an inverter combiner, whose DC loop holds the output node at half the supply. A source follower drives 50 ohms. A constant-gm bias with start-up sets every current, and a 4-bit current DAC trims the common-source current.
+Frovane is a 1 to 5 GHz single-ended noise-cancelling low-noise amplifier for the receive path of a multi-standard radio, on IHP SG13G2 at 1.2 V (1.08 to 1.32 V, -40 to 105 C). A complementary common-gate pair matches the 50-ohm source, each device on its own DC source, and an active feedforward inverter boosts its transconductance, so the match needs a branch current of only 0.22 mA and the drain resistors can be 810 ohm. A complementary common-source stage senses the same input node and cancels the common-gate stage's noise at an inverter combiner. A fixed load and a DC loop with its own small pMOS hold the output node at half the supply. A push-pull source follower drives 50 ohms. A constant-gm bias with start-up sets every current, and a 4-bit current DAC multiplies the common-source current by the same ratio at every code.
 
 A production test mode sets the trim from one 2.4 GHz tone without RF probing. Two matched envelope detectors sense the common-gate drain and the combiner output through capacitive taps, a clocked comparator compares them after an auto-zero phase, and a small SystemVerilog controller runs a four-step successive-approximation search on its decisions, latches the code and raises a fail bit when the balance lies outside the DAC's range.
 
@@ -14,33 +14,46 @@ A production test mode sets the trim from one 2.4 GHz tone without RF probing. T
  [bias]--bcgn,bcgp,bff,bcomb,bbuf,bdet,iref-->[dac]<--code[3:0]<--trim_ctrl<--cmp<--[comparator]<--[detector] x2<--[tap_mux]<--taps on dn, y
 ```
 
-## Results at typical
+## Results
 
-Figures from the schematic (no layout is drawn yet), in the sign-off run `signoff run signoff/frovane.toml` of this revision, at tt (1.2 V, 27 C). The trim row runs five mismatch samples. Rows not met stand on signoff/pending.
+The core (cg_stage, feedforward, cs_stage, combiner) is drawn by layout/core.py and every bench simulates its extraction by Magic, capacitance only, with its parallel fingers merged back into devices of at most 12 fingers (doc/failures/extracted-fingers.md). The other cells are simulated from their schematics. The figures come from the sign-off run of this revision, `signoff run signoff/frovane.toml` as called by `.ci/run` on a clean clone. The trim row runs five mismatch samples at each corner. Rows not met stand on signoff/pending with their reasons.
 
-| Row | Figure at tt | Limit | Source | Status |
-|---|---|---|---|---|
-| Gain, S21 least over 1 to 5 GHz, reset code | 4.16 dB | at least 10 dB | schematic, bench sparam | missed (about 15 dB at 1 GHz, 11 dB at 2.4 GHz) |
-| Noise figure, greatest over 1 to 5 GHz, latched code | 8.53 dB | at most 5 dB | schematic, bench func | missed |
-| S11, greatest over 1 to 5 GHz | -14.3 dB | at most -7 dB | schematic, bench sparam | met |
-| IIP3, two tones at 2.35 and 2.45 GHz | -5.82 dBm | at least -12 dBm | schematic, bench iip3 | met |
-| Latched code against the lowest-NF code, with mismatch | 0 to 15 codes | at most 1 code | schematic, bench trim | missed |
-| Bias settled after a 100 ns supply ramp | 252 ns | at most 1000 ns | schematic, bench startup | met |
-| Supply power | 22.6 mW | at most 30 mW | schematic, bench power | met |
-| Whole circuit at 2.4 GHz: search, latched code 7, tone gain | 10.77 dB | at least 10 dB | schematic, bench func | met |
-| Stability, least Edwards-Sinsky mu over 0.1 to 20 GHz | 1.15 | at least 1 | schematic, bench sparam | met |
-| Phase margin of the y DC loop | 72.9 deg | at least 60 deg | schematic, bench stab | met |
-| Code steps where the detector balance falls (project's own row) | 0 | at most 0 | schematic, bench balance | met (2 at ss_hot) |
-| Stretch: IIP2 | 2.82 dBm | at least 15 dBm | schematic, bench iip3 | missed |
-| Stretch: noise figure at 2.4 GHz, latched code | 5.60 dB | at most 3.5 dB | schematic, bench func | missed |
+| Row | tt | Worst corner | Limit | Source | Status |
+|---|---|---|---|---|---|
+| Gain, S21 least over 1 to 5 GHz, reset code | 7.64 dB | 5.42 dB, ss_cold | at least 10 dB | extracted core, bench sparam | missed |
+| Noise figure, greatest over 1 to 5 GHz, latched code | 7.44 dB | 8.42 dB, ss_hot | at most 5 dB | extracted core, bench func | missed |
+| S11, greatest over 1 to 5 GHz | -15.4 dB | -11.0 dB, ss_hot | at most -7 dB | extracted core, bench sparam | met |
+| IIP3, two tones at 2.35 and 2.45 GHz | -6.48 dBm | -7.23 dBm, ss_hot | at least -12 dBm | extracted core, bench iip3 | met |
+| Latched code against the lowest-NF code, with mismatch | 5 to 12 codes | 6 of 20 samples with fail set | at most 1 code | extracted core, bench trim | missed |
+| Bias settled after a 100 ns supply ramp | 388 ns | 620 ns, ss_cold | at most 1000 ns | extracted core, bench startup | met |
+| Supply power, reset code | 17.2 mW | (tt only) | at most 30 mW | extracted core, bench power | met |
+| Whole circuit at 2.4 GHz: search, latched code, tone gain | 13.0 dB, code 6 | 11.5 dB, ss_hot | at least 10 dB | extracted core, bench func | met |
+| Stability, least Edwards-Sinsky mu over 0.1 to 20 GHz | 1.11 | 1.08, ff_cold | at least 1 | extracted core, bench sparam | met |
+| Phase margin of the y DC loop | 93.0 deg | 90.6 deg, ss_cold | at least 60 deg | extracted core, bench stab | met |
+| Stretch: IIP2 | 9.02 dBm | 7.06 dBm, ff_cold | at least 15 dBm | extracted core, bench iip3 | missed |
+| Stretch: noise figure at 2.4 GHz, latched code | 5.68 dB | (tt only) | at most 3.5 dB | extracted core, bench func | missed |
 
-At the other corners the search ends at a limit of the DAC range with the fail bit set (code 0 at ss_cold and ss_hot, code 15 at ff_cold), because the detector balance moves by only 0.3 to 1.2 dB over the whole range (bench balance) and its place shifts more than that between corners. S11, IIP3, start-up, stability and the loop's phase margin meet their rows at every corner. The reasons and the attempts so far are in doc/failures/.
+The project's own rows, from the same run:
+
+| Row | tt | Worst corner | Limit | Source | Status |
+|---|---|---|---|---|---|
+| Code steps where the detector balance falls | 0 | 2, ss_hot | at most 0 | extracted core, bench balance | missed at ss_hot |
+| Least rise of the balance a code | 0.036 dB | -0.037 dB, ss_hot | at least 0.1 dB | extracted core, bench balance | missed |
+| wn·RDn against wp·RDp | 1.3 % | 9.0 %, ss_cold | at most 5 % | schematic core, bench oppoint | missed at ss_cold and ff_cold |
+| Combiner and pair currents, code 0 to 15 | 0.46 % | 0.61 %, ss_hot | at most 2 % | schematic core, bench oppoint | met |
+| DC level of y against half the supply | 3.0 mV | 8.0 mV, ff_cold | within 25 mV | schematic core, bench oppoint | met |
+| Drawn core's supply current (signoff/core.toml) | in window | in window at ss_cold and ff_cold | schematic figure within 25 % | extracted core, bench core_dc | met |
+
+The search ends with done 1 and fail 0 at every corner (codes 6, 13, 7 and 4 at tt, ss_cold, ss_hot and ff_cold). Fourteen of the 20 trim samples latch a code, 2 to 13 codes from the lowest-NF code, which is code 15 in every sample, and six end at code 15 with fail set. The core's own run (`signoff run signoff/core.toml`) ends SIGNOFF PASS core: DRC clean, LVS matched, and its planted layout fault caught by LVS. The planted circuit fault in signoff/frovane.toml (the y loop's inputs swapped) is caught by the row on the DC level of y. The causes and the attempts so far are in doc/failures/, and the review of the plan with its records in doc/design_review.rst. The node transfer functions and noise shares at tt are in doc/node_record.md (schematic core, `make node-record`), and the CS sweep of the trim's placement in doc/cs_sweep.md (schematic core, `make cs-sweep`).
+
+![The drawn core](doc/img/core_layout.png)
 
 ## Layout of the repository
 
 | Folder | Contents |
 | --- | --- |
 | ip/ | one SPICE subcircuit a file: the leaf cells and the levels core, sense and frovane |
+| layout/ | the KLayout script that draws the core, the finger merge of its extraction, and their build fragment |
 | rtl/ | the test controller, trim_ctrl.sv, and its build fragment |
 | benches/ | the ngspice testbenches, the search and trim drivers, and the measurement script |
 | signoff/ | the sign-off configuration, the copy of the specification's limits and the pending list |
@@ -49,7 +62,7 @@ At the other corners the search ends at a limit of the DAC range with the fail b
 
 ## Tools
 
-The project needs ngspice 45 with XSPICE d_cosim and the ivlng shim, Icarus Verilog 13, Python 3 with numpy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing check stands on the pending list, signoff/pending, which is printed at the end of CI.
+The project needs ngspice 45 with XSPICE d_cosim and the ivlng shim, Icarus Verilog 13, KLayout 0.30 (for the core's layout), Python 3 with numpy and pytest (matplotlib for the datasheet plots only), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a run of `signoff run` whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing check stands on the pending list, signoff/pending, which is printed at the end of CI.
 
 ## Commands
 
@@ -57,8 +70,18 @@ The whole set-up on a fresh machine takes two commands from the project root. Th
 
     make main
 
-The second builds everything from source and runs the tests: the measurement code, the controller's testbench and its d_cosim smoke test, and then `signoff run signoff/frovane.toml` over every corner.
+The second builds everything from source and runs the tests: the measurement code, the controller's testbench and its d_cosim smoke test, the drawn core with its own sign-off (`signoff run signoff/core.toml`), and then `signoff run signoff/frovane.toml` over every corner.
 
     make test
 
-Both commands install the Python packages they import (numpy, pytest) when they are missing. CI runs `.ci/run`, which also installs missing Debian packages (make, python3, ngspice, iverilog) and then calls `make test`. A whole run takes about 18 minutes on 8 cores, most of it in the trim bench's 20 searches.
+Both commands install the Python packages they import (numpy, pytest) when they are missing. CI runs `.ci/run`, which also installs missing Debian packages (make, python3, ngspice, iverilog, klayout) and then calls `make test`. A whole run took 29 minutes (1723 s) on 8 cores for this revision, most of it in the 24 searches of the func and trim benches.
+
+Outside CI:
+
+| Command | Writes |
+|---|---|
+| `make cs-sweep` | doc/cs_sweep.md, NF at 2.4 GHz against the CS stage's scale at tt |
+| `make node-record` | doc/node_record.md, node transfer functions and noise shares at tt |
+| `make crossings` | build/crossings, the shortest benches at the crossings of the supply, temperature and passive corners (doc/crossings.md) |
+| `make layout-image` | doc/img/core_layout.png |
+| `python3 benches/plots.py build/signoff/frovane/spec` | the datasheet plots in doc/img, from a sign-off run |

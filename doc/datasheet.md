@@ -1,6 +1,6 @@
 # Frovane datasheet
 
-Frovane is a 1 to 5 GHz single-ended noise-cancelling LNA on IHP SG13G2 at 1.2 V, with a production trim of its cancellation and a test mode that sets the trim from one 2.4 GHz tone. This revision is a first cut on the schematic: every figure below comes from the schematic netlists in ngspice (no layout is drawn yet), in the sign-off run `signoff run signoff/frovane.toml` of this revision. The plots are made by `python3 benches/plots.py build/signoff/frovane/spec` from the files that run leaves, so they are generated files.
+Frovane is a 1 to 5 GHz single-ended noise-cancelling LNA on IHP SG13G2 at 1.2 V, with a production trim of its cancellation and a test mode that sets the trim from one 2.4 GHz tone. Every figure below comes from the sign-off run of this revision (`signoff run signoff/frovane.toml`, called by `.ci/run` on a clean clone), with the core drawn and extracted (capacitance only, its fingers merged) and every other cell from its schematic. The plots are made by `python3 benches/plots.py build/signoff/frovane/spec` from the files that run leaves, so they are generated files.
 
 ## Operating conditions
 
@@ -29,17 +29,20 @@ The trim controller (rtl/trim_ctrl.sv) sits between these pins and the tester. I
 
 | Row | tt | ss_cold | ss_hot | ff_cold | Limit |
 |---|---|---|---|---|---|
-| S21, least over 1 to 5 GHz, reset code (dB) | 4.16 | 2.35 | 2.93 | 4.60 | at least 10 |
-| S11, greatest over 1 to 5 GHz (dB) | -14.3 | -8.78 | -8.58 | -10.4 | at most -7 |
-| NF, greatest over 1 to 5 GHz, latched code (dB) | 8.53 | no code | no code | no code | at most 5 |
-| IIP3 at 2.4 GHz (dBm) | -5.82 | -3.90 | -3.13 | -6.79 | at least -12 |
-| Bias settled after the supply ramp (ns) | 252 | 360 | 292 | 206 | at most 1000 |
-| Phase margin of the y DC loop (deg) | 72.9 | 75.8 | 80.8 | 66.9 | at least 60 |
-| Least Edwards-Sinsky mu, 0.1 to 20 GHz | 1.15 | 1.22 | 1.19 | 1.12 | at least 1 |
-| Supply power (mW) | 22.6 | not run | not run | not run | at most 30, at tt |
-| Tone gain at 2.4 GHz after the search (dB) | 10.77 | no code | no code | no code | at least 10 |
+| S21, least over 1 to 5 GHz, reset code (dB) | 7.64 | 5.42 | 5.88 | 8.66 | at least 10 |
+| S11, greatest over 1 to 5 GHz (dB) | -15.4 | -13.1 | -11.0 | -15.3 | at most -7 |
+| NF, greatest over 1 to 5 GHz, latched code (dB) | 7.44 | 6.61 | 8.42 | 6.55 | at most 5 |
+| NF at 2.4 GHz, latched code (dB) | 5.68 | 5.15 | 6.80 | 4.77 | stretch 3.5 at tt |
+| Code latched by the search | 6 | 13 | 7 | 4 | |
+| Tone gain at 2.4 GHz after the search (dB) | 13.0 | 12.5 | 11.5 | 13.6 | at least 10 |
+| IIP3 at 2.4 GHz (dBm) | -6.48 | -6.48 | -7.23 | -6.16 | at least -12 |
+| IIP2 (dBm) | 9.02 | 20.6 | 28.2 | 7.06 | stretch 15 |
+| Bias settled after the supply ramp (ns) | 388 | 620 | 603 | 566 | at most 1000 |
+| Phase margin of the y DC loop (deg) | 93.0 | 90.6 | 95.2 | 94.8 | at least 60 |
+| Least Edwards-Sinsky mu, 0.1 to 20 GHz | 1.11 | 1.17 | 1.17 | 1.08 | at least 1 |
+| Supply power at the reset code (mW) | 17.2 | not run | not run | not run | at most 30, at tt |
 
-"No code" means that the search ended at a limit of the DAC range with the fail bit set, so the bench printed no figure at the latched code. The open rows and their reasons are on signoff/pending.
+The trim row is not met: with five mismatch samples at each corner, 14 of the 20 samples latch a code 2 to 13 codes from the lowest-NF code (code 15 in every sample), and six end at code 15 with the fail bit set. NF at 2.4 GHz falls over the whole DAC range, so the range holds no minimum to trim to (doc/failures/trim-sensitivity.md). The open rows and their reasons are on signoff/pending. The crossings of the supply, temperature and passive corners are in doc/crossings.md.
 
 ![S21 and S11 at the four corners](img/sparam.png)
 

@@ -5,3 +5,11 @@ The plan budgets 2.2 dB at 2.4 GHz at tt. The schematic gives 5.60 dB there and 
 The common-gate share should cancel. It does not, because the two paths reach y with different phase: at 1 GHz the CS path lags x by 164 degrees and the common-gate path by 142 (dev AC runs with either path switched off), and the gap grows to about 60 degrees at 5 GHz. The common-gate path is also weaker than planned, since about a third of the input conductance at x comes from the CS stage's Miller loading (3.7 mS of 20 mS at 2 GHz) instead of the boosted pair, so the drain gain is 2.7 instead of 5.
 
 Tried: more CS current (in a dev sweep with an ideal CS bias current, NF at 2.4 GHz fell only from 5.15 dB at 4 mA to 5.05 dB at 6 mA, at the cost of gain and of the power budget), narrower and wider fingers (8 um fingers were best), a cascoded CS stage with fixed cascode gates (its nMOS fell into triode). Open with the nf row.
+
+## Revision 2
+
+Attempt 1 was the first circuit above. Attempt 2 is the revised core with equal cancellation products, and attempt 3 adds the node-budget sizing of the core and a push-pull output buffer (doc/failures/gain-rolloff.md). On the extracted core the search at tt latches code 6, where NF is 5.68 dB at 2.4 GHz and 7.44 dB at its worst over the band, at 5 GHz (bench func at tt). Over the four corners the worst figure runs from 6.55 to 8.42 dB (ss_hot).
+
+The node record at tt (doc/node_record.md, schematic) gives 4.9 dB at 2.4 GHz. The CS stage makes over half of the output noise there, its pMOS copies 32 % and its nMOS copies 23 %. The pair's own share is under 1 %, so the common-gate noise does cancel at 2.4 GHz. What is left is the CS stage's own noise, which the cancelling scheme adds at a factor near γ/(gm3·Rs) with gm3·Rs of only about 2.2, plus the drain and source resistors of the pair, the combiner and the buffer. The CS sweep puts the lowest NF at 2.4 GHz near 4.6 dB at 1.6 times today's CS stage. The plan's budget of 2.6 dB would need gm3c·Rs of 5 or more, which the drain-pole budget does not allow with RD of 810 ohm.
+
+At 5 GHz the common-gate path lags the CS path by about 70 degrees (doc/failures/gain-rolloff.md), so most of the pair's noise is no longer cancelled and NF rises to 7 to 8.4 dB. The row stays open with the gain row, and the three attempts are recorded here.

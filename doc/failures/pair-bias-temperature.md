@@ -4,4 +4,4 @@ The plan asks for a current proportional to absolute temperature from a weak-inv
 
 What was built instead is a constant-gm cell (K = 4, XMG1 to XMG2d with 3.2 kohm) whose units are fingers of the pair's nMOS at the pair's current density. It holds the gm of one finger near 1/RG, and the pair's gm with it: +3.3 % at -40 C and -2.2 % at 105 C at tt. The cell has its own start-up (XMGS1 to XMGS3), and the pair runs at 73 % of its tt current at ss_cold.
 
-Open: the input conductance measured by bench oppoint is 13.8 mS at tt, 11.7 at ss_cold, 10.0 at ss_hot and 17.3 at ff_cold (the in-phase part of the current into x from the pair at 1 GHz, schematic core). That is below the plan's 20 mS and moves by more than 5 % between corners. It moves with the feedforward boost and the process, not with the cell's current. S11 stays between -11 and -15.7 dB at every corner.
+Open: the input conductance measured by bench oppoint is 13.8 mS at tt, 11.7 at ss_cold, 10.0 at ss_hot and 17.3 at ff_cold (the in-phase part of the current into x from the pair at 1 GHz, schematic core). That is below the plan's 20 mS and moves by more than 5 % between corners. It moves with the feedforward boost and the process, not with the cell's current. S11 stays between -11.0 and -15.4 dB at every corner in the sign-off run of this revision.

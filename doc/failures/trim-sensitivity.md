@@ -10,7 +10,7 @@ NF at 2.4 GHz also falls monotonically with the CS current over the whole DAC ra
 
 Attempt 1 was the first circuit above.
 
-Attempt 2 is this revision. The DAC now multiplies the CS current by 1.075 a code (2.8:1 over the range, about 1.8:1 in gm3 at tt), the y DC loop drives its own pMOS, and a code step moves the combiner currents by under 0.6 %. The balance rises by 1.5 to 2.8 dB over the range at every corner, against 0.3 to 1.2 dB in the first circuit, and the search latches code 6 with done 1 and fail 0 at tt (bench func). NF at 2.4 GHz still falls over the whole range, from 5.31 dB at code 0 to 4.89 dB at code 15 at tt (dev .noise runs of the whole IP at every code, schematic), so the lowest-NF code is 15. The CS sweep (doc/cs_sweep.md) fits a = 4.2, b = 5.5 and c = 2.6, with u* = 1.45, which lies above the top code. The balance crosses 0 dB near code 6 at tt, 14 at ss_cold, 5 at ss_hot and 4 at ff_cold, so it moves by about ten codes between corners while the lowest-NF code stays at 15.
+Attempt 2 is this revision. The DAC now multiplies the CS current by 1.075 a code (2.8:1 over the range, about 1.8:1 in gm3 at tt), the y DC loop drives its own pMOS, and a code step moves the combiner currents by under 0.6 %. The balance rises by 1.5 to 2.8 dB over the range at every corner, against 0.3 to 1.2 dB in the first circuit, and the search latches code 6 with done 1 and fail 0 at tt (bench func). NF at 2.4 GHz still falls over the whole range, from 5.31 dB at code 0 to 4.89 dB at code 15 at tt (dev .noise runs of the whole IP at every code, schematic), so the lowest-NF code is 15. The CS sweep (doc/cs_sweep.md) fits a = 3.5, b = 5.4 and c = 2.5, with u* = 1.58, which lies above the top code. The balance crosses 0 dB near code 6 at tt, 14 at ss_cold, 5 at ss_hot and 4 at ff_cold, so it moves by about ten codes between corners while the lowest-NF code stays at 15.
 
 Attempt 3 scaled the CS stage by 2.17 (104 nMOS fingers, mirror 1:104), which moves the schematic's NF minimum to code 9 at tt (4.75 dB), and set the y tap for a crossing at 9.5. It was measured with bench trim at tt (five samples) and ss_cold (two samples) on a copy, and not kept. On the extracted core NF still fell to code 15 in every sample: the merged extraction has more devices than the schematic, and the RF model gives each device its own fixed gate resistance, which moves the minimum up by about three codes, and the wiring moves it further. Three of the five tt samples and one of the two ss_cold samples ended at code 15 with fail set. The others latched codes 3 and 6 at tt and 6 at ss_cold, 9 to 12 codes from the lowest-NF code. The balance rose by only about 0.07 dB a code near its crossing and turned back above code 13 at tt. At ff_cold it never reached 0 dB, because the larger CS pMOS current left the y loop at its limit below code 8. It also cost 4 mW, and S11 at tt rose to -11.9 dB.
 
