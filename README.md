@@ -44,7 +44,7 @@ The project's own rows, from the same run:
 | DC level of y against half the supply | 3.0 mV | 8.0 mV, ff_cold | within 25 mV | schematic core, bench oppoint | met |
 | Drawn core's supply current (signoff/core.toml) | in window | in window at ss_cold and ff_cold | schematic figure within 25 % | extracted core, bench core_dc | met |
 
-The search ends with done 1 and fail 0 at every corner (codes 6, 13, 7 and 4 at tt, ss_cold, ss_hot and ff_cold). Fourteen of the 20 trim samples latch a code, 2 to 13 codes from the lowest-NF code, which is code 15 in every sample, and six end at code 15 with fail set. The core's own run (`signoff run signoff/core.toml`) ends SIGNOFF PASS core: DRC clean, LVS matched, and its planted layout fault caught by LVS. The planted circuit fault in signoff/frovane.toml (the y loop's inputs swapped) is caught by the row on the DC level of y. The causes and the attempts so far are in doc/failures/, and the review of the plan with its records in doc/design_review.rst. The node transfer functions and noise shares at tt are in doc/node_record.md (schematic core, `make node-record`), and the CS sweep of the trim's placement in doc/cs_sweep.md (schematic core, `make cs-sweep`).
+The search ends with done 1 and fail 0 at every corner (codes 6, 13, 7 and 4 at tt, ss_cold, ss_hot and ff_cold). Fourteen of the 20 trim samples latch a code, 2 to 13 codes from the lowest-NF code, which is code 15 in every sample, and six end at code 15 with fail set. The core's own run (`signoff run signoff/core.toml`) ends SIGNOFF PASS core: DRC clean, LVS matched, and its planted layout fault caught by LVS. The pair's nMOS keeps its body on vss, since its own DC source leaves it enough headroom, so the drawn core holds no isolated p-well. The output follower's isolated p-well sits in the buffer, which is not drawn yet. The planted circuit fault in signoff/frovane.toml (the y loop's inputs swapped) is caught by the row on the DC level of y. The causes and the attempts so far are in doc/failures/, and the review of the plan with its records in doc/design_review.rst. The node transfer functions and noise shares at tt are in doc/node_record.md (schematic core, `make node-record`), and the CS sweep of the trim's placement in doc/cs_sweep.md (schematic core, `make cs-sweep`).
 
 ![The drawn core](doc/img/core_layout.png)
 
