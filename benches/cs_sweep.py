@@ -150,8 +150,8 @@ def run(name, text, init):
     return values, (folder / "noise.txt").read_text()
 
 
-def noise_shares(text):
-    """NF and the output noise shares of the pair, the CS stage and the rest from a printed noise1 plot."""
+def device_noise(text):
+    """Output noise power of each device, the total output noise power and the input noise density of a printed noise1 plot."""
     entries = {}
     for line in text.splitlines():
         name, separator, value = line.rpartition(" = ")
@@ -171,7 +171,12 @@ def noise_shares(text):
     # A MOS total already holds its named parts, so only names that extend no other name count
     names = sorted(entries)
     totals = [name for name in names if not any(name.startswith(other + "_") for other in names if other != name)]
-    power = {name: entries[name] ** 2 for name in totals}
+    return {name: entries[name] ** 2 for name in totals}, total, inoise
+
+
+def noise_shares(text):
+    """NF and the output noise shares of the pair, the CS stage and the rest from a printed noise1 plot."""
+    power, total, inoise = device_noise(text)
     if total <= 0 or abs(sum(power.values()) / total - 1) > SUM_TOLERANCE:
         raise measure.MeasureError(f"the device totals add to {sum(power.values()) / total:.4f} of the output noise")
     pair = sum(value for name, value in power.items() if re.search(r"\.xcg\.xm[np]1\.", name)) / total

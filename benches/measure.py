@@ -547,6 +547,12 @@ def lowest_noise_code(noise_by_code):
 
 # Command line
 
+def check_finite(figures):
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"{name} came out as {value}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Print the figures of a Frovane bench from its wrdata file.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -603,9 +609,7 @@ def main(argv=None):
             figures = measure_two_tone(arguments.file, arguments.f1, arguments.f2, arguments.pin, arguments.rload)
         else:
             figures = measure_settle(arguments.file, arguments.start, arguments.tol)
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise MeasureError(f"{name} came out as {value}")
+        check_finite(figures)
     except MeasureError as error:
         print(f"measure: {arguments.file}: {error}", file=sys.stderr)
         return 1

@@ -45,26 +45,14 @@ def transfer_table(output):
 
 
 def share_table(text):
-    entries = {}
-    for line in text.splitlines():
-        match = re.match(r"^\s*(\S+)\s*=\s*(\S+)\s*$", line)
-        if match:
-            entries[match[1]] = float(match[2])
-    for name in ("inoise_spectrum", "onoise_spectrum"):
-        if name not in entries:
-            raise measure.MeasureError(f"no {name} in the noise output")
-    total = entries.pop("onoise_spectrum") ** 2
-    inoise = entries.pop("inoise_spectrum")
-    entries.pop("frequency", None)
-    names = sorted(entries)
-    totals = [name for name in names if not any(name.startswith(other + "_") for other in names if other != name)]
+    power, total, inoise = cs_sweep.device_noise(text)
     # the four parallel copies of each CS device count as one
     grouped = {}
-    for name in totals:
+    for name, value in power.items():
         label = re.sub(r"^onoise_\w\.xdut\.", "", name)
         label = re.sub(r"\.(nsg13_lv_[np]mos|nr\d)$", "", label)
         label = re.sub(r"(xcs\.xm[npk])\d$", r"\1 (four copies)", label)
-        grouped[label] = grouped.get(label, 0.0) + entries[name] ** 2 / total
+        grouped[label] = grouped.get(label, 0.0) + value / total
     shares = sorted(((share, label) for label, share in grouped.items()), reverse=True)
     if abs(sum(share for share, _ in shares) - 1) > cs_sweep.SUM_TOLERANCE:
         raise measure.MeasureError("the device shares do not add up to the output noise")

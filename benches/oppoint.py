@@ -4,8 +4,6 @@
 # capacitance only and leaves the DC operating point as in the schematic, so these
 # records run on the schematic core while every other bench runs on the extracted one.
 
-import math
-
 import measure
 import search
 
@@ -23,9 +21,7 @@ def main():
         figures = measure.measure_weights(folder / "weights.txt")
         search.run("codes", search.deck("* currents at codes 0 and 15", body("codes"), LEVELS))
         figures.update(measure.measure_codes(folder / "codes.txt"))
-        for name, value in figures.items():
-            if not math.isfinite(value):
-                raise measure.MeasureError(f"{name} came out as {value}")
+        measure.check_finite(figures)
     except (search.BenchError, measure.MeasureError) as error:
         search.fail(error)
     for name, value in figures.items():
