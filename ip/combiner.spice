@@ -4,7 +4,7 @@ XCn dn ng cap_cmim w=13u l=13u   ; 0.25 pF against a few fF of gate
 XCp dp pg cap_cmim w=13u l=13u
 XRn bcombn ng vss rppd w=0.5u l=20u
 XRp bcombp pg vss rppd w=0.5u l=20u
-XMn y ng vss vss sg13_lv_nmos w=5.7u l=0.13u ng=3 rfmode=1   ; weight wn on dn, wn·RDn within 1 % of wp·RDp at tt
+XMn y ng vss vss sg13_lv_nmos w=5.7u l=0.13u ng=3 rfmode=1   ; weight wn on dn, wn·RDn within 1.5 % of wp·RDp at tt
 XMp y pg vdd vdd sg13_lv_pmos w=20u l=0.13u ng=5 rfmode=1   ; weight wp on dp, wp·RDp equal to wn·RDn, 4 um fingers for less gate on dp
 * fixed load, Thevenin to half the supply
 XRup vdd y vss rppd w=4u l=11u     ; 730 ohm up and 510 ohm down, about 300 ohm at y
