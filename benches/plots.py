@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Datasheet plots from the files a signoff run leaves: python3 benches/plots.py [RUN_FOLDER]"""
+"""Datasheet plots from a signoff run and the model records: python3 benches/plots.py [RUN_FOLDER [RECORDS_FOLDER]]"""
 
 import sys
 from pathlib import Path
@@ -12,24 +12,26 @@ import numpy as np
 import measure
 
 RUN = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/frovane/spec")
+RECORDS = Path(sys.argv[2] if len(sys.argv) > 2 else "build/model_records")
 OUT = Path("doc/img")
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 
 
-def save(figure, name, source):
-    figure.text(0.99, 0.01, f"extracted core, {source}", ha="right", va="bottom", fontsize=7, color="0.4")
+def save(figure, name, source, origin="extracted core"):
+    figure.text(0.99, 0.01, f"{origin}, {source}", ha="right", va="bottom", fontsize=7, color="0.4")
     figure.tight_layout()
     figure.savefig(OUT / name, dpi=90)
     plt.close(figure)
 
 
 def corner_files(bench, name):
-    """(corner, vectors, frequency) of each corner whose run left the file; a corner without it is skipped in the plot."""
+    """(corner, vectors, frequency) of each corner; a corner whose run left no file stops the plots."""
     for corner in CORNERS:
         path = RUN / bench / corner / name
-        if path.exists():
-            vectors = measure.read_wrdata(path)
-            yield corner, vectors, measure.scale(vectors, "frequency")
+        if not path.exists():
+            sys.exit(f"plots: {path} is missing")
+        vectors = measure.read_wrdata(path)
+        yield corner, vectors, measure.scale(vectors, "frequency")
 
 
 def sparam_plot():
@@ -64,17 +66,32 @@ def noise_plot():
 def code_plot():
     figure, axes = plt.subplots(figsize=(6, 3.2))
     colors = dict(zip(CORNERS, plt.rcParams["axes.prop_cycle"].by_key()["color"]))
-    for folder in sorted((RUN / "trim").glob("*")):
-        path = folder / "nf_by_code.txt"
-        corner = folder.name.partition("_sample")[0]
-        if path.exists() and corner in colors:
+    for corner in CORNERS:
+        paths = sorted((RUN / "trim").glob(f"{corner}_sample*/nf_by_code.txt"))
+        if not paths:
+            sys.exit(f"plots: no trim sample at {corner} left nf_by_code.txt in {RUN / 'trim'}")
+        for number, path in enumerate(paths):
             codes, values = np.loadtxt(path, unpack=True)
-            first = folder.name.endswith("_sample_1")
-            axes.plot(codes, values, marker=".", color=colors[corner], label=corner if first else None)
+            axes.plot(codes, values, marker=".", color=colors[corner], label=corner if number == 0 else None)
     axes.set_xlabel("code")
     axes.set_ylabel("NF at 2.4 GHz (dB)")
     axes.legend(fontsize=7)
     save(figure, "nf_code.png", "bench trim, five mismatch samples a corner")
+
+
+def iip3_plot():
+    figure, axes = plt.subplots(figsize=(6, 3.2))
+    for corner in CORNERS:
+        path = RECORDS / f"iip3_{corner}.txt"
+        if not path.exists():
+            sys.exit(f"plots: {path} is missing; run make model-records")
+        frequency, iip3 = np.loadtxt(path, skiprows=1, unpack=True, ndmin=2)
+        axes.plot(frequency / 1e9, iip3, marker=".", label=corner)
+    axes.axhline(-12, color="0.5", lw=0.8)
+    axes.set_xlabel("frequency (GHz)")
+    axes.set_ylabel("IIP3 (dBm)")
+    axes.legend(fontsize=7)
+    save(figure, "iip3_model.png", "make model-records at the reset code", origin="model")
 
 
 if __name__ == "__main__":
@@ -82,3 +99,4 @@ if __name__ == "__main__":
     sparam_plot()
     noise_plot()
     code_plot()
+    iip3_plot()

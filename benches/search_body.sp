@@ -10,9 +10,9 @@ RL out 0 50
 * tester pins through 50 ohm with 100 ps edges
 Vclock clock_source 0 pulse(0 {vdd} 25n 100p 100p 49.9n 100n)
 Rclock clock_source clk 50
-Vreset reset_source 0 pwl(0 0 100n 0 100.1n {vdd})
+Vreset reset_source 0 pwl(0 0 50n 0 50.1n {vdd})
 Rreset reset_source rst_n 50
-Vtest test_source 0 pwl(0 0 200n 0 200.1n {vdd*test_level})
+Vtest test_source 0 pwl(0 0 100n 0 100.1n {vdd*test_level})
 Rtest test_source test_en 50
 Vscan_en scan_en 0 0
 Vscan_in scan_in 0 0
@@ -22,17 +22,21 @@ Vscan_load scan_load 0 0
 
 .control
 save @n.xdut.xdac.xmd.nsg13_lv_nmos[ids] v(out) v(done) v(fail) v(code0) v(code1) v(code2) v(code3) v(vdd) v(xdut.xsense.outa) v(xdut.xsense.outb) v(cmp) v(cmp_clk) v(az)
-tran 20p 1.7u 0 20p
+* With an XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for the whole run. We keep
+* the default of the other transient benches, which cut the search at tt from 7.2 to 4.8 minutes
+* with the same code; the 20 ps step limit still holds 20 points a tone period.
+set xtrtol=7
+tran 20p 1.4u 0 20p
 meas tran dac_reset find @n.xdut.xdac.xmd.nsg13_lv_nmos[ids] at=240n
 echo "search_dac = $&dac_reset"
-meas tran done_level find v(done) at=1.69u
-meas tran fail_level find v(fail) at=1.69u
-meas tran bit0 find v(code0) at=1.69u
-meas tran bit1 find v(code1) at=1.69u
-meas tran bit2 find v(code2) at=1.69u
-meas tran bit3 find v(code3) at=1.69u
-meas tran supply find v(vdd) at=1.69u
-meas tran out_pp pp v(out) from=1.65u to=1.69u
+meas tran done_level find v(done) at=1.39u
+meas tran fail_level find v(fail) at=1.39u
+meas tran bit0 find v(code0) at=1.39u
+meas tran bit1 find v(code1) at=1.39u
+meas tran bit2 find v(code2) at=1.39u
+meas tran bit3 find v(code3) at=1.39u
+meas tran supply find v(vdd) at=1.39u
+meas tran out_pp pp v(out) from=1.35u to=1.39u
 let done = floor(done_level/supply + 0.5)
 let fail = floor(fail_level/supply + 0.5)
 let code = floor(bit0/supply + 0.5) + 2*floor(bit1/supply + 0.5) + 4*floor(bit2/supply + 0.5) + 8*floor(bit3/supply + 0.5)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each row below is a case that failed the plan, what was changed, and the run that covers it now. Rows 13 to 15 came from a second reading of the plan and the specification, and row 16 from a change of the plan in the first circuit. Rows 17 to 21 are the second review's findings, and rows 22 to 24 came from the revised circuit. The figures in rows 1 to 16 are those of the first circuit. Its drain resistors (row 3 and 5) are now 810 ohm, and its pair bias (row 2) was replaced as row 22 describes. Row 25 is a cause from the plan's revision table. Where a run is named, its figures are in `Records of this revision`_.
+The plan was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each row below is a case that failed the plan, what was changed, and the run that covers it now. Rows 13 to 15 came from a second reading of the plan and the specification, and row 16 from a change of the plan in the first circuit. Rows 17 to 21 are the second review's findings, and rows 22 to 24 came from the revised circuit. The figures in rows 1 to 16 are those of the first circuit. Its drain resistors (row 3 and 5) are now 810 ohm, and its pair bias (row 2) was replaced as row 22 describes. Row 25 is a cause from the plan's revision table, and row 26 came from the model's block runs. Where a run is named, its figures are in `Records of this revision`_.
 
 .. list-table::
    :header-rows: 1
@@ -86,7 +86,7 @@ The plan was reviewed against the specification before design work, by working c
      - Reading the result by scan shifted zeros through the live register, so the amplifier was left at code 0 after a read.
      - blocks trim in production
      - The scan chain is a shadow copy of {done, fail, code}. Shifting never touches the live bits, and a separate scan_load copies the shadow into them.
-     - tests/logic/trim_ctrl_tb.sv (a read with scan_in low leaves code, done and fail unchanged)
+     - tests/logic/frovane_logic_tb.sv, bench logic (a read with scan_in low leaves code, done and fail unchanged)
    * - 16
      - This revision replaces the combiner's resistive DC loop with an amplified one (a five-transistor amplifier from bcomb comparing y with half the supply and driving fb), because y otherwise fell from 0.57 to 0.41 V across the codes. The new loop had 50 degrees of phase margin at tt, from a second pole of the 10 kohm gate resistors and the RF coupling capacitors on the pMOS gates.
      - blocks loop_margin
@@ -137,6 +137,11 @@ The plan was reviewed against the specification before design work, by working c
      - blocks nf, trim
      - Both combiner devices take their own mirrors, and the pMOS/nMOS widths set wn·RDn = wp·RDp. The two products now agree within 0.8 % at tt and ss_hot but differ by 9.3 % at ss_cold and 7.1 % at ff_cold, because the nMOS and pMOS gm ratio moves with process and temperature while both mirrors carry a fixed current. The weights row stays open.
      - bench oppoint, row weights, at every corner
+   * - 26
+     - The model's block runs read gm3 over 1.78:1 from code 0 to code 15 at tt and 1.63:1 at ss_hot, short of the plan's trim range of 1.8:1, while the DAC current spans 2.8:1. The CS devices run near strong inversion, where gm3 grows with the square root of the current.
+     - narrows trim
+     - None in this revision. The search's trouble is elsewhere, since NF at 2.4 GHz falls to the top of the range (code 15 in the model at every corner, and code 13 to 15 in every trimmed sample of bench trim; row 7 and doc/failures/trim-sensitivity.md), and a wider DAC would move the balanced code without reaching a minimum. The span is recorded at every corner.
+     - bench model (gm3_span), doc/model_records.md
 
 Records of this revision
 ------------------------

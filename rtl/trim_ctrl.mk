@@ -2,18 +2,20 @@
 
 IVERILOG ?= iverilog
 VVP ?= vvp
+PYTHON ?= python3
 NGSPICE ?= ngspice
 
 TRIM_CTRL_SOURCE := rtl/trim_ctrl.sv
 TRIM_CTRL_VVP := build/rtl/trim_ctrl.vvp
-TRIM_CTRL_TESTBENCH := tests/logic/trim_ctrl_tb.sv
+TRIM_CTRL_TESTBENCH := tests/logic/frovane_logic_tb.sv
+FROVANE_MODEL_SOURCES := model/frovane_model.sv model/tt/frovane_params.svh
 TRIM_CTRL_SMOKE_DECK := tests/cases/cosim_smoke.sp
 TRIM_CTRL_COSIM_LINES := ip/trim_ctrl_cosim.inc
-TRIM_CTRL_LOGIC_DIR ?= build/logic/trim_ctrl
+TRIM_CTRL_LOGIC_DIR ?= build/logic/frovane_logic
 TRIM_CTRL_COSIM_DIR ?= build/logic/trim_ctrl_cosim
 TRIM_CTRL_TIMEOUT ?= 300
 
-.PHONY: rtl test-logic test-cosim trim-ctrl-test-logic trim-ctrl-test-cosim
+.PHONY: rtl test-logic test-cosim trim-ctrl-test-logic trim-ctrl-test-cosim flow
 
 rtl: $(TRIM_CTRL_VVP)
 
@@ -25,19 +27,9 @@ $(TRIM_CTRL_VVP): $(TRIM_CTRL_SOURCE)
 
 test-logic: trim-ctrl-test-logic
 
-trim-ctrl-test-logic: $(TRIM_CTRL_SOURCE) $(TRIM_CTRL_TESTBENCH)
-	mkdir -p $(TRIM_CTRL_LOGIC_DIR)
-	$(IVERILOG) -g2012 -Wall -s trim_ctrl_tb -o $(TRIM_CTRL_LOGIC_DIR)/trim_ctrl_tb.vvp \
-		$(TRIM_CTRL_TESTBENCH) $(TRIM_CTRL_SOURCE)
-	@log=$(TRIM_CTRL_LOGIC_DIR)/trim_ctrl_tb.log; status=0; \
-	timeout $(TRIM_CTRL_TIMEOUT) $(VVP) -n $(TRIM_CTRL_LOGIC_DIR)/trim_ctrl_tb.vvp > $$log 2>&1 || status=$$?; \
-	cat $$log; \
-	if [ $$status -ne 0 ]; then echo "trim_ctrl_tb: vvp exited with status $$status"; exit 1; fi; \
-	failures=$$(sed -n 's/^failures = \([0-9][0-9]*\)$$/\1/p' $$log | tail -n 1); \
-	reset_x=$$(sed -n 's/^reset_x = \([0-9][0-9]*\)$$/\1/p' $$log | tail -n 1); \
-	if [ -z "$$failures" ] || [ -z "$$reset_x" ]; then echo "trim_ctrl_tb: no result lines"; exit 1; fi; \
-	if [ "$$failures" -ne 0 ] || [ "$$reset_x" -ne 0 ]; then echo "trim_ctrl_tb: FAILED"; exit 1; fi; \
-	echo "trim_ctrl_tb: passed"
+# The testbench runs the controller against the real-number model at tt.
+trim-ctrl-test-logic: $(TRIM_CTRL_SOURCE) $(TRIM_CTRL_TESTBENCH) $(FROVANE_MODEL_SOURCES)
+	$(PYTHON) benches/logic.py --out $(TRIM_CTRL_LOGIC_DIR) --check
 
 # The deck and a copy of the cosim lines run in their own folder. $ROOT is
 # replaced by a relative path because ngspice lowers the case of sim_args.
@@ -63,3 +55,8 @@ trim-ctrl-test-cosim: $(TRIM_CTRL_VVP) $(TRIM_CTRL_SMOKE_DECK) $(TRIM_CTRL_COSIM
 	done; \
 	if [ $$result -ne 0 ]; then echo "cosim_smoke: FAILED"; exit 1; fi; \
 	echo "cosim_smoke: passed"
+
+# Stock OpenROAD flow and corner timing in build/flow, also the bench flow of
+# signoff/frovane.toml
+flow: $(TRIM_CTRL_SOURCE)
+	flow/run_flow.sh

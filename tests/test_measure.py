@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+from figure_cli import run_script
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -51,13 +52,7 @@ def run_ngspice(deck, folder):
 
 
 def run_cli(*arguments):
-    result = subprocess.run([sys.executable, str(SCRIPT), *map(str, arguments)],
-                            capture_output=True, text=True, timeout=60)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_script(SCRIPT, *arguments)
 
 
 def sweep(low=1e8, high=2e10, count=200):

@@ -1,0 +1,14 @@
+"""Runs a script that prints figures as name = value lines."""
+
+import subprocess
+import sys
+
+
+def run_script(script, *arguments):
+    result = subprocess.run([sys.executable, str(script), *map(str, arguments)],
+                            capture_output=True, text=True, timeout=60)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr

@@ -1,48 +1,100 @@
 # Frovane datasheet
 
-Frovane is a 1 to 5 GHz single-ended noise-cancelling LNA on IHP SG13G2 at 1.2 V, with a production trim of its cancellation and a test mode that sets the trim from one 2.4 GHz tone. Every figure below comes from the sign-off run of this revision (`signoff run signoff/frovane.toml`, called by `.ci/run` on a clean clone), with the core drawn and extracted (capacitance only, its fingers merged) and every other cell from its schematic. The plots are made by `python3 benches/plots.py build/signoff/frovane/spec` from the files that run leaves, so they are generated files.
+Frovane is a 1 to 5 GHz single-ended noise-cancelling low-noise amplifier on IHP SG13G2 at 1.2 V, for the receive path of a multi-standard radio. A complementary common-gate pair, boosted by a feedforward inverter, matches the 50-ohm source. A complementary common-source (CS) stage senses the same input node, and an inverter combiner adds the two paths so that the common-gate devices' channel noise cancels at the output node y. A push-pull source follower drives 50 ohms. A 4-bit current DAC sets the CS stage's transconductance, and a production test mode sets that trim from one 2.4 GHz tone, without RF probing: two envelope detectors compare the tone on the common-gate drain with the tone on y, and a small controller runs a successive-approximation search on the comparator's decisions.
 
-## Operating conditions
+## Block diagram
 
-| Quantity | Range |
-|---|---|
-| Supply vdd | 1.08 to 1.32 V |
-| Temperature | -40 to 105 C |
-| Source and load | 50 ohm |
-| Input network | Cdc 20 pF, Cin 0.2 pF, L1 1.5 nH with a Q of 10 (lumped coil, outside the core) |
+```
+ rfin --Cdc--+--L1--+ x -----------------------------------+
+             |      |                                      |
+            Cin  [feedforward]--gn,gp-->[cg_stage]--dn,dp-->[combiner]--+-- y -->[buffer]--Cout-- out
+             |      |                                                    |
+            vss     +------------------------------->[cs_stage]----------+
+                                                          ^ bcs
+ [bias]--bcgn,bcgp,bff,bcomb,bbuf,bdet,iref-->[dac]<--code[3:0]<--trim_ctrl<--cmp<--[comparator]<--[detector] x2<--[tap_mux]<--taps on dn, y
+```
+
+The core (cg_stage, feedforward, cs_stage and combiner) is drawn and extracted. The input network (Cdc 20 pF, Cin 0.2 pF and L1, a lumped 1.5 nH coil with a Q of 10) sits outside the core.
+
+![The drawn core](img/core_layout.png)
 
 ## Pins
 
+The amplifier:
+
 | Pin | Direction | Function |
 |---|---|---|
-| rfin | in | RF input, AC coupled through 20 pF |
-| out | out | RF output into 50 ohm, AC coupled through 20 pF |
+| rfin | in | RF input from a 50-ohm source, AC coupled through 20 pF |
+| out | out | RF output into 50 ohm |
 | vdd, vss | supply | 1.2 V supply and ground |
 | code0 to code3 | in | DAC code from the trim controller, code0 the least significant bit |
 | az | in | auto-zero of the sense comparator, from the trim controller |
-| cmp_clk | in | comparator clock, from the trim controller |
+| cmp_clk | in | comparator strobe, from the trim controller |
 | cmp | out | comparator decision to the trim controller, 1 when the CS path reads too strong |
 
-The trim controller (rtl/trim_ctrl.sv) sits between these pins and the tester. Its pins and timing are in the trim controller page (doc/trim_ctrl.md).
+The trim controller (rtl/trim_ctrl.sv) connects to code, az, cmp_clk and cmp above, and to the tester:
+
+| Pin | Direction | Function |
+|---|---|---|
+| clk | in | test clock, 10 MHz |
+| rst_n | in | asynchronous reset, active low; code 8, done 0 and fail 0 |
+| test_en | in | a rising edge starts one search |
+| scan_en, scan_in, scan_out | in, in, out | six-bit scan register holding {done, fail, code} |
+| scan_load | in | copies the scan register into the live bits |
+| done | out | the search has finished |
+| fail | out | the balance lies outside the DAC's range |
+
+The controller's ports, search sequence and scan register are described in the trim controller page (doc/trim_ctrl.md).
 
 ## Performance
 
-| Row | tt | ss_cold | ss_hot | ff_cold | Limit |
-|---|---|---|---|---|---|
-| S21, least over 1 to 5 GHz, reset code (dB) | 7.64 | 5.42 | 5.88 | 8.66 | at least 10 |
-| S11, greatest over 1 to 5 GHz (dB) | -15.4 | -13.1 | -11.0 | -15.3 | at most -7 |
-| NF, greatest over 1 to 5 GHz, latched code (dB) | 7.44 | 6.61 | 8.42 | 6.55 | at most 5 |
-| NF at 2.4 GHz, latched code (dB) | 5.68 | 5.15 | 6.80 | 4.77 | stretch 3.5 at tt |
-| Code latched by the search | 6 | 13 | 7 | 4 | |
-| Tone gain at 2.4 GHz after the search (dB) | 13.0 | 12.5 | 11.5 | 13.6 | at least 10 |
-| IIP3 at 2.4 GHz (dBm) | -6.48 | -6.48 | -7.23 | -6.16 | at least -12 |
-| IIP2 (dBm) | 9.02 | 20.6 | 28.2 | 7.06 | stretch 15 |
-| Bias settled after the supply ramp (ns) | 388 | 620 | 603 | 566 | at most 1000 |
-| Phase margin of the y DC loop (deg) | 93.0 | 90.6 | 95.2 | 94.8 | at least 60 |
-| Least Edwards-Sinsky mu, 0.1 to 20 GHz | 1.11 | 1.17 | 1.17 | 1.08 | at least 1 |
-| Supply power at the reset code (mW) | 17.2 | not run | not run | not run | at most 30, at tt |
+Every row of the specification is listed below with its figure at each corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ss_hot (1.08 V, 105 C) and ff_cold (1.32 V, -40 C), with the passives at their worst case for the slow corners and best case for the fast one. Benches simulate the extracted core with every other cell from its schematic. The oppoint rows run on the schematic core, because the extracted devices can't be probed by name. The model rows compare the real-number model with the transistors, the logic rows run the controller against the model in Icarus, and the flow rows come from the routed controller. The trim row runs five mismatch samples at each corner.
 
-The trim row is not met: with five mismatch samples at each corner, 14 of the 20 samples latch a code 2 to 13 codes from the lowest-NF code (code 15 in every sample), and six end at code 15 with the fail bit set. NF at 2.4 GHz falls over the whole DAC range, so the range holds no minimum to trim to (doc/failures/trim-sensitivity.md). The open rows and their reasons are on signoff/pending. The crossings of the supply, temperature and passive corners are in doc/crossings.md.
+<!-- performance table: generated by benches/datasheet.py from the sign-off run of this revision, signoff run signoff/frovane.toml as make test calls it, on 2026-12-23; do not edit by hand -->
+
+| Row | tt | ss_cold | ss_hot | ff_cold | Limit | Source | Status |
+|---|---|---|---|---|---|---|---|
+| gain: S21, least over 1 to 5 GHz, whole IP into 50 ohms, at the reset code | 7.642 | 5.424 | 5.879 | 8.658 | at least 10 dB | extracted core, bench sparam | missed |
+| nf: noise figure, greatest over 1 to 5 GHz, from .noise at the code that the search latched | 7.445 | 6.613 | 8.417 | 6.55 | at most 5 dB | extracted core, bench func | missed |
+| s11: S11, greatest over 1 to 5 GHz | -15.39 | -13.13 | -10.98 | -15.31 | at most -7 dB | extracted core, bench sparam | met |
+| iip3: input IP3 from two tones at 2.35 and 2.45 GHz, -30 dBm each | -6.485 | -6.48 | -7.228 | -6.155 | at least -12 dBm | extracted core, bench iip3 | met |
+| trim: distance of the latched code from the lowest-noise-figure code at 2.4 GHz, with mismatch | 5 to 12, 4 of 5 samples with a value | 4 to 11, 2 of 5 samples with a value | 5 to 12, 4 of 5 samples with a value | 1 to 15 (5 samples) | at most 1 codes | extracted core, bench trim | missed |
+| startup: bias started and settled within 1% after a 100 ns supply ramp, from the ramp's start | 387.7 | 620 | 603 | 566.2 | at most 1000 ns | extracted core, bench startup | met |
+| power: supply power in normal operation, idle test logic, from a transient | 17.23 |  |  |  | at most 30 mW | extracted core, bench power | met |
+| iip2: input IP2 from the same two tones, product at 4.8 GHz | 9.023 | 20.64 | 28.23 | 7.063 | stretch: at least 15 dBm | extracted core, bench iip3 | missed (stretch) |
+| nf_2g4_typ: noise figure at 2.4 GHz, from .noise at the code that the search latched | 5.684 |  |  |  | stretch: at most 3.5 dB | extracted core, bench func | missed (stretch) |
+| function_tt: whole IP with its logic in the loop: search, latch, then gain of a 2.4 GHz tone into 50 ohms | 13 |  |  |  | at least 10 dB | extracted core, bench func | met |
+| function: whole IP with its logic in the loop: search, latch, then gain of a 2.4 GHz tone into 50 ohms | 13 | 12.45 | 11.43 | 13.55 | at least 10 dB | extracted core, bench func | met |
+| stability: Edwards-Sinsky mu, least over 0.1 to 20 GHz: unconditionally stable | 1.113 | 1.168 | 1.167 | 1.082 | at least 1 | extracted core, bench sparam | met |
+| loop_margin: least phase margin over the IP's feedback loops (combiner DC loop and any bias servo) | 93.02 | 90.65 | 95.24 | 94.81 | at least 60 deg | extracted core, bench stab | met |
+| model: real-number model against the transistors, gain at 2.4 GHz | 0.03802 | 0.05869 | 0.04178 | 0.02449 | at most 0.5 dB | model, blocks on the extracted core, bench model | met |
+| logic: failed checks of the self-checking bench around the model | 0 |  |  |  | at most 0 | model (tt set) and RTL in Icarus, bench logic | met |
+| logic_reset: unknown output bits after reset, in Icarus | 0 |  |  |  | at most 0 | model (tt set) and RTL in Icarus, bench logic | met |
+| flow_violations: routing and DRC violations of the logic after the stock OpenROAD flow | 0 |  |  |  | at most 0 | routed logic, OpenROAD, bench flow | met |
+| flow_setup: worst setup slack at the slow and fast corners with a 5% derate | 77.95 |  |  |  | at least 0 ns | routed logic, OpenROAD, bench flow | met |
+| flow_hold: worst hold slack at the slow and fast corners with a 5% derate | 0.1459 |  |  |  | at least 0 ns | routed logic, OpenROAD, bench flow | met |
+| balance_monotonic: steps of the code at which the y-tap tone falls against the dn-tap tone at the detector inputs, at 2.4 GHz | 0 | 0 | 2 | 0 | at most 0 | extracted core, bench balance | missed |
+| balance_step: least rise of the detector balance from one code to the next at 2.4 GHz | 0.03598 | 0.1432 | -0.03741 | 0.04286 | at least 0.1 dB | extracted core, bench balance | missed |
+| weights: cancellation products wn·RDn and wp·RDp, their difference over their mean | 1.332 | 9.043 | 0.7388 | 6.782 | at most 5 % | schematic core, bench oppoint | missed |
+| y_level: DC level of y against half the supply at the reset code, held by the combiner's DC loop | 2.956 | -0.9992 | -4.161 | 7.993 | at least -25 mV, at most 25 mV | schematic core, bench oppoint | met |
+| code_isolation: largest current change of the CG pair and the combiner devices from code 0 to code 15 | 0.4591 | 0.2802 | 0.6074 | 0.4576 | at most 2 % | schematic core, bench oppoint | met |
+| gm3_steps: least rise of the CS transconductance from one code to the next, from the model's block runs: the DAC is monotonic | 3.006 | 3.733 | 1.725 | 3.376 | at least 1 % | model, blocks on the extracted core, bench model | met |
+
+The rows that are not met yet, and the other open items, with their reasons as signoff/pending gives them:
+
+| Item | Reason |
+|---|---|
+| gain | 5.42 dB at ss_cold, 8.66 dB at best (extracted core): the common-gate path lags the CS path by 70 to 75 degrees at 5 GHz (dn and dp near 26 ps, the combiner pMOS at its W/(2π·fT) floor, the boost 33 degrees from inversion) and y holds about 410 fF against 110 ohm; three recorded attempts in doc/failures/gain-rolloff.md |
+| nf | 6.55 dB at best and 8.42 dB at ss_hot at the latched code (extracted core): the CS stage makes over half of the output noise at 2.4 GHz, and at 5 GHz the phase gap between the paths leaves the pair's noise uncancelled |
+| trim | 5 of the 20 samples end with fail set, and of the 15 trimmed samples only ff_cold sample 4 latches within one code (code 14); the others are 4 to 15 codes away: NF falls over the DAC range to its least at code 13 to 15 in every trimmed sample while the balance crosses near code 6 at tt, 14 at ss_cold, 5 at ss_hot and 4 at ff_cold; three recorded attempts and the analysis in doc/failures/trim-sensitivity.md show the row out of reach with a fixed tap ratio |
+| balance_monotonic | 2 reversals at ss_hot, where the y-tap tone turns back over the top codes (0.64 dB at code 13 to 0.59 dB at code 15); tt, ss_cold and ff_cold rise at every step |
+| balance_step | least step -0.037 dB at ss_hot and about 0.04 dB at tt and ff_cold at the top codes, where the CS devices run dense and gm3 rises little with the current; 0.14 dB at ss_cold |
+| weights | wn·RDn and wp·RDp 9.0 % apart at ss_cold and about 7 % at ff_cold (under 1 % at tt and ss_hot): both combiner mirrors carry a fixed current, so the nMOS to pMOS gm ratio moves with process and temperature |
+| crossing_ff_low_supply_hot | at ff, 1.08 V and 105 C (make crossings, outside CI) the detector balance moves by only 0.006 dB over the 16 codes with 7 reversals, so the search cannot place the trim there; not mended yet |
+
+<!-- end of the generated performance table -->
+
+A trim sample without a value is one whose search ended with fail set, so the part was screened and not trimmed. The trim row is not met. The search latches the code at which the two detectors balance, but the noise figure at 2.4 GHz keeps falling to the top of the range (its least is at code 13 to 15 in every trimmed sample), so the lowest-noise code and the balanced code are several codes apart in all but one sample (doc/failures/trim-sensitivity.md). The gain and noise figure rows are not met either, for the reasons in the table above and in doc/failures/. The crossings of the supply, temperature and passive corners are in doc/crossings.md.
 
 ![S21 and S11 at the four corners](img/sparam.png)
 
@@ -50,14 +102,41 @@ The trim row is not met: with five mismatch samples at each corner, 14 of the 20
 
 ![Noise figure at 2.4 GHz against the code, five mismatch samples at each corner](img/nf_code.png)
 
+## Real-number model
+
+model/frovane_model.sv gives gain, noise figure, IIP3 and the detector balance against the code and the frequency. Its parameters come from block runs on the extracted core at each corner (benches/model.py), and CI compares its gain at 2.4 GHz with the transistors at codes 0, 8 and 15 (row model). The figures of the model against all 16 codes and over the band are in doc/model_records.md, made by `make model-records`. The model's IIP3 comes from third-order coefficients of one-tone block runs at 500 MHz, so it is an estimate, and the two-tone bench on the transistors is the figure that the iip3 row holds. At 2.4 GHz the model reads -5.2, -4.6, -1.5 and -6.2 dBm at tt, ss_cold, ss_hot and ff_cold against -6.5, -6.5, -7.2 and -6.2 dBm from the two-tone bench, so the curve below gives the trend over the band and not a figure to rely on, least of all at ss_hot.
+
+![IIP3 against frequency at the reset code, from the model](img/iip3_model.png)
+
 ## Trim procedure
 
-The trim sets the CS stage's current so that its noise cancels against the common-gate stage. In production:
+The trim sets the CS stage's current so that the CS path balances the common-gate path at the combiner. A production tester runs it once per part.
 
-1. Hold rst_n low for at least one clock, then release it. The controller comes up at code 8 with done and fail low.
-2. Apply a -30 dBm tone at 2.4 GHz to rfin, terminate out in 50 ohm, and run clk at 10 MHz.
-3. Raise test_en in step with clk. The controller auto-zeroes the comparator for two cycles, tries bits 3 to 0 for two cycles each, and checks the final code against the range for two more.
-4. After 13 clocks done is high. Read {done, fail, code} through the scan chain (doc/trim_ctrl.md, section Reading the result), which leaves the live code in place.
-5. A part with fail high has its balance outside the DAC range and is screened out. A tester may also load a code by scan (section Loading a code).
+1. Apply the supply (1.08 to 1.32 V) with rst_n, test_en, scan_en and scan_load low, and run clk at 10 MHz. The bias settles within 1 us of the supply ramp.
+2. Hold rst_n low for at least one clock period, then release it. The controller comes up at code 8 with done and fail low.
+3. Apply a -30 dBm tone at 2.4 GHz to rfin from a 50-ohm source, and terminate out in 50 ohm. The tone must be on for at least 100 ns before test_en rises, so that the detectors have settled.
+4. Raise test_en in step with clk, with setup to a rising edge like any synchronous input. The first rising edge that samples it high is edge 0. The comparator auto-zeroes in cycles 0 and 1, bits 3 to 0 are tried in cycles 2 to 9, and cycles 10 and 11 check the final code against the ends of the range.
+5. Wait at least 13 clock periods after edge 0. done rises on edge 12, 1.2 to 1.3 us after test_en.
+6. Read the result through the scan register. Keep scan_en and scan_load low for at least one clock after done rises, raise scan_en and apply six clocks. After rising edges 1 to 6, scan_out shows done, fail, code3, code2, code1 and code0 in that order. Lower scan_en. Reading does not change the live code.
+7. Check the result. done must be 1. fail at 1 means that the search ended at code 0 with the CS path still too strong, or at code 15 still too weak, so the balance of this part lies outside the DAC's range and its cancellation can't be trimmed. Such a part is screened out.
+8. Lower test_en. The code stays latched until the next search, a reset or a scan load.
 
-The code stays latched when test_en falls, until a reset, a new search or a scan load.
+A tester may also load a code by scan. Raise scan_en and shift six bits, the one meant for done first and code0 last. On the next clock lower scan_en and raise scan_load together, and the six bits become the live {done, fail, code} on that edge. Then lower scan_load. A clock with both scan_en and scan_load low between the shift and the load would overwrite the shifted bits with the live ones.
+
+## Operating limits
+
+| Quantity | Range |
+|---|---|
+| Supply vdd | 1.08 to 1.32 V |
+| Temperature | -40 to 105 C |
+| Source and load | 50 ohm |
+| Test tone | -30 dBm at 2.4 GHz |
+| Clock | 10 MHz |
+
+The following are not characterised:
+
+- Input 1 dB compression. Only IIP3 and IIP2 from two -30 dBm tones are simulated.
+- The noise of the clocked sense path. ngspice has no periodic noise analysis, and its devices are silent in transient, so the search runs without device noise.
+- Trim at ff, 1.08 V and 105 C. At that crossing the detector balance moves by only 0.006 dB over the 16 codes, and the search can't place the trim (doc/crossings.md).
+- Mismatch beyond five fixed-seed samples at each corner, and the layout of the cells other than the core (buffer, bias, DAC and sense), which are simulated from their schematics with estimated wire loads.
+- Supply rejection, blocker levels outside the band, ESD and the package.
