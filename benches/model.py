@@ -76,17 +76,14 @@ def element_line(text, name):
 
 def deck(title, body, probe=False, sense=True):
     """A deck with the corner's header and netlist, our levels, and the probe copy of the top when asked."""
+    if not probe:
+        return search.deck(title, body)
     folder, header, netlist_path = search.environment()
-    netlist = Path(netlist_path).read_text()
-    lines = [title, f'.include "{header}"']
-    if probe:
-        top = folder / ("probe_top.spice" if sense else "probe_top_light.spice")
-        (folder / "probe_netlist.spice").write_text(core_with_dp(netlist))
-        top.write_text(probe_top((ROOT / "ip/frovane.spice").read_text(), sense))
-        lines += [f'.include "{folder / "probe_netlist.spice"}"', f'.include "{ROOT / "ip/sense.spice"}"',
-                  f'.include "{top}"']
-    else:
-        lines += [f'.include "{netlist_path}"'] + [f'.include "{ROOT / level}"' for level in search.LEVELS]
+    top = folder / ("probe_top.spice" if sense else "probe_top_light.spice")
+    (folder / "probe_netlist.spice").write_text(core_with_dp(Path(netlist_path).read_text()))
+    top.write_text(probe_top((ROOT / "ip/frovane.spice").read_text(), sense))
+    lines = [title, f'.include "{header}"', f'.include "{folder / "probe_netlist.spice"}"',
+             f'.include "{ROOT / "ip/sense.spice"}"', f'.include "{top}"']
     return "\n".join(lines) + "\n" + body
 
 

@@ -1,6 +1,5 @@
 """Records of the real-number model at every corner: code sweeps, IIP3 over the band and the detector balance."""
 
-import re
 import sys
 from pathlib import Path
 
@@ -11,7 +10,6 @@ import search
 ROOT = search.ROOT
 RECORDS = ROOT / "build" / "model_records"
 DOCUMENT = ROOT / "doc" / "model_records.md"
-PRINTED = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
 IIP3_TABLE_HZ = (1e9, 1.5e9, 2e9, 2.4e9, 3e9, 3.5e9, 4e9, 4.5e9, 5e9)
 GM3_SPAN_BUDGET = 1.8
 
@@ -22,7 +20,7 @@ def bench_figures(corner):
         text = log.read_text()
     except OSError:
         raise search.BenchError(f"{log} is missing; the model bench did not run at {corner}") from None
-    figures = {name: float(value) for name, value in PRINTED.findall(text)}
+    figures = {name: float(value) for name, value in search.figures(text).items()}
     for name in ("gain_err_db", "gm3_span", "transistor_nf_db_code8", "transistor_gain_db_code8"):
         if name not in figures:
             raise search.BenchError(f"{log} holds no {name}")

@@ -104,7 +104,7 @@ A trim sample without a value is one whose search ended with fail set, so the pa
 
 ## Real-number model
 
-model/frovane_model.sv gives gain, noise figure, IIP3 and the detector balance against the code and the frequency. Its parameters come from block runs on the extracted core at each corner (benches/model.py), and CI compares its gain at 2.4 GHz with the transistors at codes 0, 8 and 15 (row model). The figures of the model against all 16 codes and over the band are in doc/model_records.md, made by `make model-records`. The model's IIP3 comes from third-order coefficients of one-tone block runs at 500 MHz, so it is an estimate, and the two-tone bench on the transistors is the figure that the iip3 row holds. At 2.4 GHz the model reads -5.2, -4.6, -1.5 and -6.2 dBm at tt, ss_cold, ss_hot and ff_cold against -6.5, -6.5, -7.2 and -6.2 dBm from the two-tone bench, so the curve below gives the trend over the band and not a figure to rely on, least of all at ss_hot.
+model/frovane_model.sv gives gain, noise figure, IIP3 and the detector balance against the code and the frequency. Its parameters come from block runs on the extracted core at each corner (benches/model.py), and CI compares its gain at 2.4 GHz with the transistors at codes 0, 8 and 15 (row model). The figures of the model against all 16 codes and over the band are in doc/model_records.md, made by `make model-records`. The model's IIP3 comes from third-order coefficients of one-tone block runs at 500 MHz, so it is an estimate, and the two-tone bench on the transistors is the figure that the iip3 row holds. At 2.4 GHz the model reads -5.2, -4.6, -1.5 and -6.2 dBm at tt, ss_cold, ss_hot and ff_cold (`make model-records`) against -6.5, -6.5, -7.2 and -6.2 dBm from the two-tone bench in the sign-off run of the table above, so the curve below gives the trend over the band and not a figure to rely on, least of all at ss_hot.
 
 ![IIP3 against frequency at the reset code, from the model](img/iip3_model.png)
 
