@@ -39,9 +39,10 @@ clean:
 cs-sweep: deps
 	$(PYTHON) benches/cs_sweep.py
 
-# node transfer functions and noise shares at tt, outside CI; writes doc/node_record.md
+# match, node transfer functions, C(y) by device, noise shares and stack margins at every corner,
+# outside CI; writes doc/node_record.md
 .PHONY: node-record
-node-record: deps
+node-record: deps layout
 	$(PYTHON) benches/node_record.py
 
 # the shortest benches at the crossings of the specification's ranges, outside CI; figures in build/crossings

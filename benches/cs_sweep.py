@@ -25,8 +25,6 @@ FREQUENCY = 2.4e9
 TARGETS = np.geomspace(0.5, 4, 8)
 SUM_TOLERANCE = 0.02
 OSDI = ["mosvar", "psp103", "psp103_nqs", "r3_cmc"]
-CORNER_LIBRARIES = [("cornerMOSlv", "mos_tt"), ("cornerMOShv", "mos_tt"), ("cornerRES", "res_typ"),
-                    ("cornerCAP", "cap_typ"), ("cornerHBT", "hbt_typ"), ("cornerDIO", "dio_tt")]
 
 
 class SweepError(Exception):
@@ -81,13 +79,28 @@ def scaled_cell(text, factor):
 
 # Decks
 
-def header():
+def corners():
+    """The sign-off corners of the specification's limits, by name."""
+    limits = tomllib.loads((ROOT / "signoff" / "frovane.limits.toml").read_text())
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def header(corner="tt"):
+    """Model sections, options, temperature and supply of one sign-off corner, the start-up lines and the cells."""
     settings = tomllib.loads(CONFIG.read_text())
     options = settings.get("spice", {}).get("options", "")
+    found = corners().get(corner)
+    if found is None:
+        raise SweepError(f"no corner {corner} in the specification's limits")
+    process = found["process"]
+    passive = {name: {"wcs": "wcs", "bcs": "bcs"}.get(found.get(name, ""), "typ") for name in ("res", "cap", "hbt")}
     models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-    lines = ["* cs sweep at tt, 1.2 V, 27 C"]
-    lines += [f".lib {models}/models/{name}.lib {section}" for name, section in CORNER_LIBRARIES]
-    lines += [f".include {models}/models/sg13g2_bondpad.lib", f".option seed=1 {options}", ".temp 27", ".param vdd=1.2"]
+    sections = [("cornerMOSlv", f"mos_{process}"), ("cornerMOShv", f"mos_{process}"), ("cornerRES", f"res_{passive['res']}"),
+                ("cornerCAP", f"cap_{passive['cap']}"), ("cornerHBT", f"hbt_{passive['hbt']}"), ("cornerDIO", f"dio_{process}")]
+    lines = [f"* {corner}: {process}, {found['vdd']} V, {found['temp']} C"]
+    lines += [f".lib {models}/models/{name}.lib {section}" for name, section in sections]
+    lines += [f".include {models}/models/sg13g2_bondpad.lib", f".option seed=1 {options}", f".temp {found['temp']}",
+              f".param vdd={found['vdd']}"]
     init = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
     init += [f"osdi {models}/osdi/{name}.osdi" for name in OSDI]
     return "\n".join(lines) + "\n", "\n".join(init) + "\n", settings["library"]["cells"]

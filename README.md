@@ -90,7 +90,7 @@ Outside CI:
 | Command | Writes |
 |---|---|
 | `make cs-sweep` | doc/cs_sweep.md, NF at 2.4 GHz against the CS stage's scale at tt |
-| `make node-record` | doc/node_record.md, node transfer functions and noise shares at tt |
+| `make node-record` | doc/node_record.md, the match at x, node transfer functions, the CS gate drive, C(y) by device, noise shares and the stack margins at codes 0, 8 and 15, at every corner, schematic and extracted |
 | `make crossings` | build/crossings, the shortest benches at the crossings of the supply, temperature and passive corners (doc/crossings.md) |
 | `make layout-image` | doc/img/core_layout.png |
 | `make flow` | build/flow, the controller's OpenROAD flow and its timing at slow and fast, which CI runs as the bench flow (doc/trim_ctrl.md) |
