@@ -3,11 +3,11 @@ Core supply current at fixed bias voltages
 Vdd vdd 0 {vdd}
 Vbcgn bcgn 0 0.787
 Vbcgp bcgp 0 {vdd-0.776}
-Vbff bff 0 0.812
-Vbcsn bcsn 0 0.684
-Vbcsp bcsp 0 {vdd-0.658}
-Vbcombn bcombn 0 0.812
-Vbcombp bcombp 0 {vdd-0.651}
+Vbff bff 0 0.609
+Vbcsn bcsn 0 0.573
+Vbcsp bcsp 0 {vdd-0.595}
+Vbcombn bcombn 0 0.789
+Vbcombp bcombp 0 {vdd-0.786}
 Xdut x y dn bcgn bcgp bff bcsn bcsp bcombn bcombp vdd 0 core
 
 * input as in the amplifier, through its blocking capacitor

@@ -54,11 +54,11 @@ XMDs bcsn nb2 sd vdd sg13_lv_pmos w=4u l=0.13u                 ; switch
 * copy for the pMOS side
 * One CS nMOS finger copied from bcsn feeds the pMOS diode, so the pMOS side follows the
 * nMOS side at every code. A chain of long copies ran out of headroom at ss_hot.
-XMc bcsp bcsn vss vss sg13_lv_nmos w=2u l=0.13u           ; one finger of the CS nMOS
+XMc bcsp bcsn vss vss sg13_lv_nmos w=4u l=0.13u           ; one finger of the CS nMOS
 
 * mirror diodes of the CS stage
-XMd bcsn bcsn vss vss sg13_lv_nmos w=2u l=0.13u           ; one finger of the CS nMOS
-XMpd bcsp bcsp vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1     ; 1:48 of the 96 um CS pMOS
+XMd bcsn bcsn vss vss sg13_lv_nmos w=4u l=0.13u           ; one finger of the CS nMOS, 1:32
+XMpd bcsp bcsp vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1     ; one finger of the CS pMOS, 1:32
 XCdn bcsn vss cap_cmim w=20u l=20u                        ; 0.6 pF filter
 XCdp bcsp vdd cap_cmim w=20u l=20u                        ; 0.6 pF filter
 .ends dac
