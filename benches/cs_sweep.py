@@ -139,12 +139,14 @@ def probes(text):
 
 # Runs
 
-def run(name, text, init):
-    folder = FOLDER / name
+def run_deck(folder, name, text, init, stale=()):
+    """Run one deck as run.sp in its own folder and return its output. Any ngspice error fails."""
     folder.mkdir(parents=True, exist_ok=True)
+    for pattern in stale:
+        for path in folder.glob(pattern):
+            path.unlink()
     (folder / ".spiceinit").write_text(init)
     (folder / "run.sp").write_text(text)
-    (folder / "noise.txt").unlink(missing_ok=True)
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
     except subprocess.TimeoutExpired:
@@ -155,6 +157,12 @@ def run(name, text, init):
                 if re.search(r"(?i)\berror\b|timestep too small|singular matrix|aborted|unable to open", line)]
     if done.returncode != 0 or problems:
         raise SweepError(f"{name}: ngspice failed ({(problems or ['exit ' + str(done.returncode)])[0].strip()})")
+    return output
+
+
+def run(name, text, init):
+    folder = FOLDER / name
+    output = run_deck(folder, name, text, init, stale=("noise.txt",))
     values = {}
     for label, value in re.findall(r"^op_(\w+) = (\S+)\s*$", output, re.M):
         values[label] = float(value)

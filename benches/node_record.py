@@ -3,7 +3,6 @@
 import cmath
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -135,22 +134,7 @@ def stack_deck(head, text, devices, vdd):
 
 def run(name, text, init):
     folder = FOLDER / name
-    folder.mkdir(parents=True, exist_ok=True)
-    for stale in folder.glob("noise_*.txt"):
-        stale.unlink()
-    (folder / ".spiceinit").write_text(init)
-    (folder / "run.sp").write_text(text)
-    try:
-        done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    except subprocess.TimeoutExpired:
-        raise RecordError(f"{name}: ngspice ran past 10 minutes") from None
-    output = done.stdout + done.stderr
-    (folder / "run.log").write_text(output)
-    problems = [line for line in output.splitlines()
-                if re.search(r"(?i)\berror\b|timestep too small|singular matrix|aborted|unable to open", line)]
-    if done.returncode != 0 or problems:
-        raise RecordError(f"{name}: ngspice failed ({(problems or ['exit ' + str(done.returncode)])[0].strip()})")
-    return output, folder
+    return cs_sweep.run_deck(folder, name, text, init, stale=("noise_*.txt",)), folder
 
 
 # Reading the output
@@ -241,7 +225,7 @@ def polar(value):
 
 
 def summary_table(results):
-    rows = [("|x| / (emf/2)", lambda f: f"{f['x_emf']:.3f}"),
+    rows = [("abs(x) / (emf/2)", lambda f: f"{f['x_emf']:.3f}"),
             ("Re Z(x) (ohm)", lambda f: f"{f['zx'].real:.1f}"),
             ("1 / Re Y(x) (ohm)", lambda f: f"{1 / f['gin']:.1f}"),
             ("C(x) from Im Y(x) (pF)", lambda f: f"{f['cx'] * 1e12:.3f}"),
@@ -265,7 +249,7 @@ def extracted_table(results):
     lines = ["| figure | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
     index = FREQUENCIES.index(5e9)
     for label, key, form in (("C(y) at 2.4 GHz (fF)", "cy", "{:.0f}"), ("abs(Z(y)) at 5 GHz (ohm)", "zy", "{:.1f}"),
-                             ("gm_eff at 5 GHz (mS)", "gm_eff", "{:.1f}"), ("|x| / (emf/2) at 5 GHz", "x_emf", "{:.3f}"),
+                             ("gm_eff at 5 GHz (mS)", "gm_eff", "{:.1f}"), ("abs(x) / (emf/2) at 5 GHz", "x_emf", "{:.3f}"),
                              ("abs(v(out)/v(y)) at 5 GHz", "out_y", "{:.3f}"), ("S21 at 5 GHz (dB)", "s21_db", "{:.2f}")):
         at = FREQUENCIES.index(2.4e9) if key == "cy" else index
         cells = []
