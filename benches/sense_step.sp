@@ -9,7 +9,7 @@ Frovane sense block, y tone stepped around the tap balance
 .param adn=45m
 * balance is the ratio |v(y)|/|v(dn)| at which the taps in sense balance at tt. It moves
 * with the tap capacitors, and the decisions only hold while it matches them.
-.param balance=2.055
+.param balance=2.74
 
 * supply and bias
 Vdd vdd 0 {vdd}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each row below is a case that failed the plan, what was changed, and the run that covers it now. Rows 13 to 15 came from a second reading of the plan and the specification, and row 16 from a change of the plan in the first circuit. Rows 17 to 21 are the second review's findings, and rows 22 to 24 came from the revised circuit. The figures in rows 1 to 16 are those of the first circuit. Its drain resistors (row 3 and 5) are now 810 ohm, and its pair bias (row 2) was replaced as row 22 describes. Row 25 is a cause from the plan's revision table, and row 26 came from the model's block runs. Where a run is named, its figures are in `Records of this revision`_.
+The plan was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each row below is a case that failed the plan, what was changed, and the run that covers it now. Rows 13 to 15 came from a second reading of the plan and the specification, and row 16 from a change of the plan in the first circuit. Rows 17 to 21 are the second review's findings, and rows 22 to 24 came from the revised circuit. The figures in rows 1 to 16 are those of the first circuit and those in rows 17 to 26 of revision 2. Its drain resistors (row 3 and 5) are now 810 ohm, and its pair bias (row 2) was replaced as row 22 describes. Row 25 is a cause from the plan's revision table, and row 26 came from the model's block runs. Rows 27 to 35 are the causes of the plan's third revision and the third review's findings 3.1 to 3.5, with this revision's figures. Where a run is named, its figures are in `Records of this revision`_.
 
 .. list-table::
    :header-rows: 1
@@ -142,6 +142,51 @@ The plan was reviewed against the specification before design work, by working c
      - narrows trim
      - None in this revision. The search's trouble is elsewhere, since NF at 2.4 GHz falls to the top of the range (code 15 in the model at every corner, and code 13 to 15 in every trimmed sample of bench trim; row 7 and doc/failures/trim-sensitivity.md), and a wider DAC would move the balanced code without reaching a minimum. The span is recorded at every corner.
      - bench model (gm3_span), doc/model_records.md
+   * - 27
+     - The CS gates sat behind 1 pF, so they saw 0.80 (nMOS) and 0.59 to 0.89 (pMOS) of v(x), the CS stage delivered 71 to 79 % of its operating-point gm3 from x, and its noise counted 1.6 to 2 times (plan, Revision 3).
+     - costs gain and nf
+     - 4 pF coupling with each capacitor's bottom plate on the gate, and a cascode on the CS pMOS as on the nMOS. The gates now see 0.88 to 0.96 of v(x) from 1 to 5 GHz and the stage delivers 89 to 95 % of its gm3 from x at every corner. Only the pMOS at 1 GHz stays under 0.9 (0.876 at ff_cold, 0.897 at tt), from its 0.4 pF of gate against 4 pF.
+     - make node-record (v(ng)/v(x), v(pg)/v(x) and gm3 from x at 1, 2.4 and 5 GHz, every corner)
+   * - 28
+     - Above about 1.4 GHz the gain at y is gm_eff/(ω·C(y)), and C(y) was 410 to 520 fF (plan, Revision 3).
+     - blocks gain at 5 GHz
+     - The CS pMOS hides behind its cascode, the nMOS cascode is half the CS width, and the combiner pMOS runs denser. C(y) at the reset code is 331 to 355 fF at 2.4 GHz on the extracted core, split by device in the node record, and y stays within 10 mV of half the supply. The gain row is still missed (doc/failures/gain-rolloff.md, Revision 3, with the bound at ss_cold).
+     - make node-record (C(y) by device, schematic and extracted); bench oppoint, row y_level
+   * - 29
+     - IIP3 falls dB for dB with the gain at 2.4 GHz, and the follower's sink had about 0.1 V of room at ss_cold (third review, finding 3.1).
+     - blocks iip3, a row already met
+     - S21 at 2.4 GHz is 13.1 to 16.3 dB on the schematic at the reset code, under the 16.5 dB line, and the y load was lowered rather than raised. IIP3 is -7.7, -5.7, -8.7 and -7.2 dBm at tt, ss_cold, ss_hot and ff_cold. The follower keeps its body on its source. The sink keeps 171 mV at ss_cold and 36 mV at ss_hot, short of 0.2 V; a narrower follower that gained 0.2 dB took the rest of it, so it was not kept.
+     - bench iip3 at every corner; make node-record (stack margins)
+   * - 30
+     - x's real part was 39 ohm at 5 GHz, which cost about 1.7 dB of S21 (plan, Revision 3).
+     - costs gain
+     - Not met as the plan states it. The larger CS coupling raised C(x) to 0.59 to 0.73 pF (under the 1.0 pF line), and x presents 1/Re Y(x) of 72.5 ohm at 1 GHz and 55.8 ohm at 5 GHz at tt. Re-tuning the pi over 1.2 to 1.7 nH and 0.1 to 0.4 pF moved S21 at 5 GHz by at most 0.1 dB, so it was kept. S11 is -12.0 dB at tt and -9.7 dB at worst.
+     - make node-record (Z(x) and C(x) at every corner); bench sparam, row s11
+   * - 31
+     - The feedforward and the combiner took their currents from a constant-gm cell of L = 1 um devices, so the boost, Gin and the weights drift with process and temperature (third review, finding 3.3).
+     - costs s11 margin, blocks weights
+     - Tried and taken out: beta multipliers of the feedforward's and the combiner's own fingers held neither Gin within 5 % nor the weights within 5 % at every corner, and both made the DC operating point fail at ss_cold (doc/failures/bias-references.md). Both are mirrors again. The feedforward now runs at 1.0 mA with an rppd-dominated load, and its nMOS keeps 230 mV above VDSsat at ss_hot, where it was in triode. The weights row stays open at ss_cold, ss_hot and ff_cold.
+     - bench oppoint (wn_rdn, wp_rdp, gin_ms), row weights, at every corner
+   * - 32
+     - The cascoded CS stack does not fit 1.08 V at ss_hot with gm held, and the feedforward nMOS was in triode there (third review, finding 3.2).
+     - blocks gain at ss_hot
+     - Not met at ss_hot. The operating-point record prints VDS - VDSsat of every RF device at codes 0, 8 and 15 at ss_hot and ss_cold. Every device keeps 39 mV or more at ss_cold and the cascode gates stay inside the rails, but at ss_hot the CS pMOS keeps 15, 24 and -2 mV (doc/failures/cs-stack-ss-hot.md).
+     - make node-record (stack margins)
+   * - 33
+     - The power budget allowed 26 mW at the reset code, and revision 2 drew 17.2 mW (plan, Revision 3).
+     - none
+     - 15.2 mW at tt at the reset code. The extra current went nowhere useful: more CS current raised the tilt at ff_cold to the 16.5 dB line before it bought S21 at 5 GHz at the slow corners.
+     - bench power
+   * - 34
+     - The balance follows on-chip rppd ratios and the lowest-NF code follows the external 50 ohm, so the rppd spread alone uses up the trim row's window (third review, finding 3.4).
+     - blocks trim by construction
+     - The lock carries the trim row as out of reach, with its three attempts. The taps were re-scaled so that the detectors balance near cancellation, the balance rises at every code step at every corner, and the search ends with done 1 and fail 0 at every corner. The trim bench still prints the distance and NF against code (doc/failures/trim-sensitivity.md).
+     - bench trim with its samples; bench balance, rows balance_monotonic and balance_step; bench func
+   * - 35
+     - A 10 % step over 16 codes at fixed width puts the top code's CS current at 1.95 to 3.8 times the reset code's (third review, finding 3.5).
+     - none, since the trim row is out of reach
+     - The DAC keeps its constant ratio of 1.075 a code. With one CS finger per mirror unit (1:32) gm3 now spans 1.99:1 at tt, and its least step is 3.9 % at tt and 2.6 % at ss_hot, which settles row 26.
+     - bench model (gm3_span, row gm3_steps)
 
 Records of this revision
 ------------------------

@@ -4,9 +4,9 @@ The sense block compares the 2.4 GHz envelope at the CG drain dn with the envelo
 
 ## Taps and selector
 
-The dn tap is 54 fF and the y tap is 25 fF. Both tap nodes are held at 0 V by 40 kohm rppd resistors, which lose under 0.1 % of the tone at 2.4 GHz. At 0 V the selector's nMOS switches get the whole supply as gate drive at every corner, and pMOS halves would only add capacitance. The dn tap adds 11 fF to dn and the y tap adds 14 to 17 fF to y.
+The dn tap is 22 fF and the y tap is 15 fF. Both tap nodes are held at 0 V by 40 kohm rppd resistors, which lose under 0.1 % of the tone at 2.4 GHz. At 0 V the selector's nMOS switches get the whole supply as gate drive at every corner, and pMOS halves would only add capacitance. The y tap adds about 12 fF to y.
 
-The tap ratio puts the balance k(dn)·|v(dn)| = k(y)·|v(y)| at |v(y)| = 2.055·|v(dn)| at tt, and a 26.4 fF y tap would put it at 2.0. Two details keep it there over the corners.
+The y tap places the balance k(dn)·|v(dn)| = k(y)·|v(y)| near code 6 at tt, 11.5 at ss_cold, 10 at ss_hot and 3 at ff_cold (bench balance of revision 3, where the tone ratio at the detector inputs crosses 0 dB). Two details keep the ratio steady over the corners.
 
 - The y tap node carries a fixed 20 fF MIM inside tap_mux. MIM then makes up the same share of the capacitance on both tap nodes, and the ratio holds when the MIM corner moves against the MOS and resistor parasitics. Without it the balance moved by 4 % between cap_bcs and cap_wcs.
 - While detector A listens to the dn tap, a switch puts a 6 fF stand-in for its input on the y tap. The y tone at detector B is then within 1 % of its level during auto-zero, and gain mismatch between the detectors cannot turn the change of phase into an offset.
@@ -38,7 +38,9 @@ In sense, detector A's output goes to inp and detector B's output to inn. The de
 
 ## Results
 
-The testbench benches/sense_step.sp feeds dn at 1.0 V with a 45 mV tone through 500 ohm and y at half the supply with an antiphase tone through 150 ohm. It runs 200 ns of auto-zero at the balance and then five decisions with |v(y)| at +2 %, -2 %, +6 %, -6 % and +2 % from the balance. The deck's parameter balance (2.055) must follow the tap capacitors. It prints the number of wrong or unstable decisions (errors) and the change of the detector difference for a 2 % step of the y envelope (step_mv).
+The testbench benches/sense_step.sp feeds dn at 1.0 V with a 45 mV tone through 500 ohm and y at half the supply with an antiphase tone through 150 ohm. It runs 200 ns of auto-zero at the balance and then five decisions with |v(y)| at +2 %, -2 %, +6 %, -6 % and +2 % from the balance. The deck's parameter balance must follow the tap capacitors: it is 2.74 for the 15 fF y tap, scaled from the first circuit's 2.055 by the ratio of the y tap's AC gains (0.275 against 0.366 at 2.4 GHz). It prints the number of wrong or unstable decisions (errors) and the change of the detector difference for a 2 % step of the y envelope (step_mv).
+
+The table below is from the first circuit's sense block. Rerun at tt in revision 3, the deck gives 2 errors of 5 with the present block, both with the 15 fF tap (balance 2.55 to 2.95) and with the former 23 fF tap at 2.055, and step_mv of 0.47 to 0.62. The cause is not traced yet, and the miss stands on signoff/pending. The whole-circuit search (bench func) latches a code with done 1 and fail 0 at every sign-off corner.
 
 | Corner | errors | step_mv |
 |---|---|---|

@@ -15,3 +15,13 @@ Attempt 2 is this revision. The DAC now multiplies the CS current by 1.075 a cod
 Attempt 3 scaled the CS stage by 2.17 (104 nMOS fingers, mirror 1:104), which moves the schematic's NF minimum to code 9 at tt (4.75 dB), and set the y tap for a crossing at 9.5. It was measured with bench trim at tt (five samples) and ss_cold (two samples) on a copy, and not kept. On the extracted core NF still fell to code 15 in every sample: the merged extraction has more devices than the schematic, and the RF model gives each device its own fixed gate resistance, which moves the minimum up by about three codes, and the wiring moves it further. Three of the five tt samples and one of the two ss_cold samples ended at code 15 with fail set. The others latched codes 3 and 6 at tt and 6 at ss_cold, 9 to 12 codes from the lowest-NF code. The balance rose by only about 0.07 dB a code near its crossing and turned back above code 13 at tt. At ff_cold it never reached 0 dB, because the larger CS pMOS current left the y loop at its limit below code 8. It also cost 4 mW, and S11 at tt rose to -11.9 dB.
 
 Analysis: the code that minimises NF is set by where NF flattens against gm3, within 0.01 dB over the top three codes at tt. Device counting in the model moves it by several codes, and the corners move the balance by about ten codes. A balance that tracks such a flat minimum within one code, over corners and mismatch, is out of reach with a tap ratio fixed at design time. Best figure: no sample within one code. The row stays open.
+
+## Revision 3
+
+The lock now carries the trim row as out of reach, with the three attempts above. The analysis behind it is the third review's finding 3.4, which this revision's figures confirm.
+
+The detectors balance where gm3 is a fixed multiple of on-chip conductances: the pair's Gin times RDn on the dn side, the CS output on the rppd load of y on the other. Every factor is an rppd ratio or a transconductance that the bias holds against an rppd, so the balance code follows the resistor corner and the mirrors' drift. The lowest-NF code sits where NF flattens against an absolute gm3, which the external 50-ohm source sets. The kit's rppd spread of about 10 % each way (234, 260 and 286 ohm a square) is worth about two codes at this DAC's mean gm3 step of 4.7 % at tt (1.99:1 over 15 steps, bench model). The search returns the floor of the balance and the row allows one code either side, so the resistor corner alone uses up the window before Gin's drift, the detector residue, the settling and mismatch add to it.
+
+The NF minimum is also too flat to aim at. The CS sweep of this revision (doc/cs_sweep.md) fits a = 3.07, b = 3.80 and c = 3.12, which puts the minimum at u* = 1.74, while the reset code sits at u = 0.83 and code 15 near 1.2. NF at 2.4 GHz falls by only 0.18 dB from u = 1.2 to the minimum, so the lowest-NF code is the top of the range, and a 10 % change of the CS noise share moves u* by more than a code.
+
+The test mode itself works. The y tap is now 15 fF, which puts the balance near code 6 at tt, 11.5 at ss_cold, 10 at ss_hot and 3 at ff_cold (bench balance), and the search latches codes 7, 12, 11 and 3 with done 1 and fail 0 (bench func at each corner). The balance rises at every code step at every corner, by at least 0.17 dB a code except at ss_hot, where the top step gives 0.093 dB.
