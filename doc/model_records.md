@@ -16,113 +16,113 @@ stages' memory, and it is checked against no transistor run here.
 
 | corner | gain error (dB) | gain at code 8 (dB) | NF at code 8 (dB) | IIP3 at 2.4 GHz (dBm) | gm3 span |
 |---|---|---|---|---|---|
-| tt | 0.038 | 13.50 | 5.61 | -5.19 | 1.78 |
-| ss_cold | 0.059 | 11.78 | 5.45 | -4.55 | 1.95 |
-| ss_hot | 0.042 | 11.80 | 6.76 | -1.54 | 1.63 |
-| ff_cold | 0.024 | 14.28 | 4.70 | -6.24 | 1.81 |
+| tt | 0.126 | 14.79 | 5.07 | -3.53 | 1.99 |
+| ss_cold | 0.054 | 12.41 | 5.12 | -0.99 | 2.18 |
+| ss_hot | 0.062 | 12.77 | 6.27 | 8.03 | 1.85 |
+| ff_cold | 0.129 | 16.02 | 4.11 | -5.33 | 1.98 |
 
 ## IIP3 over the band at the reset code
 
 | f (GHz) | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| 1 | -7.01 | -7.10 | -3.10 | -7.68 |
-| 1.5 | -6.41 | -6.24 | -2.57 | -7.23 |
-| 2 | -5.74 | -5.29 | -1.99 | -6.69 |
-| 2.4 | -5.19 | -4.55 | -1.54 | -6.24 |
-| 3 | -4.41 | -3.51 | -0.90 | -5.58 |
-| 3.5 | -3.81 | -2.75 | -0.42 | -5.05 |
-| 4 | -3.25 | -2.07 | 0.03 | -4.55 |
-| 4.5 | -2.73 | -1.46 | 0.45 | -4.07 |
-| 5 | -2.23 | -0.92 | 0.86 | -3.59 |
+| 1 | -6.52 | -5.72 | 2.34 | -7.52 |
+| 1.5 | -5.54 | -4.23 | 4.59 | -6.81 |
+| 2 | -4.43 | -2.50 | 7.30 | -5.99 |
+| 2.4 | -3.53 | -0.99 | 8.03 | -5.33 |
+| 3 | -2.23 | 1.51 | 6.47 | -4.37 |
+| 3.5 | -1.21 | 3.88 | 5.41 | -3.61 |
+| 4 | -0.25 | 6.44 | 4.75 | -2.91 |
+| 4.5 | 0.65 | 7.65 | 4.34 | -2.23 |
+| 5 | 1.52 | 6.73 | 4.11 | -1.57 |
 
 ## tt
 
 | code | gain (dB) | NF (dB) | balance, model (dB) | balance, transistors (dB) |
 |---|---|---|---|---|
-| 0 | 12.33 | 6.20 | -0.83 | -0.82 |
-| 1 | 12.48 | 6.12 | -0.68 | -0.67 |
-| 2 | 12.63 | 6.04 | -0.53 | -0.52 |
-| 3 | 12.78 | 5.96 | -0.38 | -0.37 |
-| 4 | 12.97 | 5.86 | -0.19 | -0.19 |
-| 5 | 13.11 | 5.79 | -0.05 | -0.04 |
-| 6 | 13.24 | 5.73 | +0.08 | +0.09 |
-| 7 | 13.37 | 5.67 | +0.21 | +0.22 |
-| 8 | 13.50 | 5.61 | +0.34 | +0.35 |
-| 9 | 13.62 | 5.56 | +0.45 | +0.47 |
-| 10 | 13.72 | 5.52 | +0.55 | +0.57 |
-| 11 | 13.82 | 5.48 | +0.65 | +0.66 |
-| 12 | 13.93 | 5.43 | +0.75 | +0.76 |
-| 13 | 14.00 | 5.40 | +0.82 | +0.83 |
-| 14 | 14.05 | 5.37 | +0.87 | +0.88 |
-| 15 | 14.09 | 5.34 | +0.90 | +0.92 |
+| 0 | 12.88 | 5.90 | -1.51 | -1.48 |
+| 1 | 13.11 | 5.77 | -1.27 | -1.24 |
+| 2 | 13.34 | 5.64 | -1.04 | -1.01 |
+| 3 | 13.58 | 5.53 | -0.79 | -0.77 |
+| 4 | 13.87 | 5.40 | -0.48 | -0.46 |
+| 5 | 14.10 | 5.30 | -0.25 | -0.22 |
+| 6 | 14.33 | 5.22 | -0.01 | +0.02 |
+| 7 | 14.56 | 5.14 | +0.23 | +0.26 |
+| 8 | 14.79 | 5.07 | +0.48 | +0.50 |
+| 9 | 15.02 | 5.01 | +0.71 | +0.73 |
+| 10 | 15.22 | 4.96 | +0.92 | +0.95 |
+| 11 | 15.44 | 4.92 | +1.14 | +1.17 |
+| 12 | 15.69 | 4.88 | +1.40 | +1.42 |
+| 13 | 15.87 | 4.85 | +1.59 | +1.62 |
+| 14 | 16.05 | 4.84 | +1.77 | +1.79 |
+| 15 | 16.21 | 4.82 | +1.94 | +1.96 |
 
-The lowest NF is at code 15 (5.34 dB), and the model's balance turns positive at code 6. The model's balance is within 0.01 dB of the transistors' at every code, with 0 reversals in the model and 0 on the transistors. At the reset code the model gives NF 5.61 dB against 5.62 dB from .noise on the transistors, and gain within 0.038 dB of S21 at codes 0, 8 and 15. gm3 spans only 1.78:1 over the 16 codes, short of the trim range of 1.8:1 in the Budgets section of the Frovane architecture.
+The lowest NF is at code 15 (4.82 dB), and the model's balance turns positive at code 7. The model's balance is within 0.03 dB of the transistors' at every code, with 0 reversals in the model and 0 on the transistors. At the reset code the model gives NF 5.07 dB against 5.07 dB from .noise on the transistors, and gain within 0.126 dB of S21 at codes 0, 8 and 15.
 
 ## ss_cold
 
 | code | gain (dB) | NF (dB) | balance, model (dB) | balance, transistors (dB) |
 |---|---|---|---|---|
-| 0 | 10.21 | 6.28 | -2.47 | -2.45 |
-| 1 | 10.40 | 6.17 | -2.28 | -2.26 |
-| 2 | 10.58 | 6.06 | -2.10 | -2.07 |
-| 3 | 10.77 | 5.96 | -1.91 | -1.88 |
-| 4 | 11.01 | 5.83 | -1.66 | -1.64 |
-| 5 | 11.20 | 5.73 | -1.47 | -1.44 |
-| 6 | 11.39 | 5.64 | -1.28 | -1.25 |
-| 7 | 11.59 | 5.54 | -1.08 | -1.05 |
-| 8 | 11.78 | 5.45 | -0.88 | -0.86 |
-| 9 | 11.97 | 5.37 | -0.69 | -0.67 |
-| 10 | 12.16 | 5.29 | -0.50 | -0.48 |
-| 11 | 12.34 | 5.21 | -0.32 | -0.30 |
-| 12 | 12.55 | 5.12 | -0.11 | -0.08 |
-| 13 | 12.71 | 5.05 | +0.05 | +0.08 |
-| 14 | 12.87 | 4.99 | +0.21 | +0.23 |
-| 15 | 13.01 | 4.93 | +0.35 | +0.38 |
+| 0 | 10.19 | 6.53 | -3.37 | -3.32 |
+| 1 | 10.46 | 6.33 | -3.09 | -3.05 |
+| 2 | 10.72 | 6.13 | -2.82 | -2.78 |
+| 3 | 10.99 | 5.95 | -2.54 | -2.50 |
+| 4 | 11.32 | 5.73 | -2.20 | -2.16 |
+| 5 | 11.59 | 5.56 | -1.92 | -1.88 |
+| 6 | 11.86 | 5.41 | -1.64 | -1.60 |
+| 7 | 12.13 | 5.26 | -1.35 | -1.31 |
+| 8 | 12.41 | 5.12 | -1.06 | -1.02 |
+| 9 | 12.69 | 5.00 | -0.77 | -0.73 |
+| 10 | 12.97 | 4.89 | -0.48 | -0.45 |
+| 11 | 13.24 | 4.79 | -0.20 | -0.16 |
+| 12 | 13.58 | 4.68 | +0.15 | +0.19 |
+| 13 | 13.84 | 4.60 | +0.43 | +0.47 |
+| 14 | 14.11 | 4.53 | +0.71 | +0.74 |
+| 15 | 14.36 | 4.48 | +0.97 | +1.01 |
 
-The lowest NF is at code 15 (4.93 dB), and the model's balance turns positive at code 13. The model's balance is within 0.03 dB of the transistors' at every code, with 0 reversals in the model and 0 on the transistors. At the reset code the model gives NF 5.45 dB against 5.45 dB from .noise on the transistors, and gain within 0.059 dB of S21 at codes 0, 8 and 15.
+The lowest NF is at code 15 (4.48 dB), and the model's balance turns positive at code 12. The model's balance is within 0.05 dB of the transistors' at every code, with 0 reversals in the model and 0 on the transistors. At the reset code the model gives NF 5.12 dB against 5.13 dB from .noise on the transistors, and gain within 0.054 dB of S21 at codes 0, 8 and 15.
 
 ## ss_hot
 
 | code | gain (dB) | NF (dB) | balance, model (dB) | balance, transistors (dB) |
 |---|---|---|---|---|
-| 0 | 10.57 | 7.55 | -0.88 | -0.85 |
-| 1 | 10.75 | 7.43 | -0.70 | -0.67 |
-| 2 | 10.91 | 7.33 | -0.53 | -0.50 |
-| 3 | 11.08 | 7.22 | -0.35 | -0.33 |
-| 4 | 11.28 | 7.10 | -0.16 | -0.13 |
-| 5 | 11.43 | 7.01 | -0.00 | +0.02 |
-| 6 | 11.56 | 6.92 | +0.13 | +0.15 |
-| 7 | 11.69 | 6.84 | +0.25 | +0.28 |
-| 8 | 11.80 | 6.76 | +0.36 | +0.39 |
-| 9 | 11.90 | 6.69 | +0.46 | +0.48 |
-| 10 | 11.98 | 6.63 | +0.53 | +0.56 |
-| 11 | 12.04 | 6.57 | +0.59 | +0.62 |
-| 12 | 12.09 | 6.50 | +0.64 | +0.66 |
-| 13 | 12.11 | 6.46 | +0.65 | +0.67 |
-| 14 | 12.10 | 6.42 | +0.63 | +0.66 |
-| 15 | 12.07 | 6.39 | +0.60 | +0.62 |
+| 0 | 10.88 | 7.31 | -2.34 | -2.31 |
+| 1 | 11.12 | 7.15 | -2.09 | -2.06 |
+| 2 | 11.37 | 7.00 | -1.84 | -1.81 |
+| 3 | 11.61 | 6.86 | -1.59 | -1.56 |
+| 4 | 11.89 | 6.69 | -1.30 | -1.26 |
+| 5 | 12.12 | 6.57 | -1.05 | -1.02 |
+| 6 | 12.35 | 6.46 | -0.82 | -0.79 |
+| 7 | 12.56 | 6.36 | -0.60 | -0.56 |
+| 8 | 12.77 | 6.27 | -0.39 | -0.35 |
+| 9 | 12.97 | 6.18 | -0.18 | -0.15 |
+| 10 | 13.15 | 6.11 | +0.01 | +0.04 |
+| 11 | 13.33 | 6.05 | +0.19 | +0.22 |
+| 12 | 13.51 | 5.98 | +0.38 | +0.42 |
+| 13 | 13.65 | 5.93 | +0.52 | +0.56 |
+| 14 | 13.77 | 5.89 | +0.64 | +0.67 |
+| 15 | 13.86 | 5.86 | +0.73 | +0.76 |
 
-The lowest NF is at code 15 (6.39 dB), and the model's balance turns positive at code 6. The model's balance is within 0.03 dB of the transistors' at every code, with 2 reversals in the model and 2 on the transistors. At the reset code the model gives NF 6.76 dB against 6.76 dB from .noise on the transistors, and gain within 0.042 dB of S21 at codes 0, 8 and 15. gm3 spans only 1.63:1 over the 16 codes, short of the trim range of 1.8:1 in the Budgets section of the Frovane architecture.
+The lowest NF is at code 15 (5.86 dB), and the model's balance turns positive at code 10. The model's balance is within 0.04 dB of the transistors' at every code, with 0 reversals in the model and 0 on the transistors. At the reset code the model gives NF 6.27 dB against 6.27 dB from .noise on the transistors, and gain within 0.062 dB of S21 at codes 0, 8 and 15.
 
 ## ff_cold
 
 | code | gain (dB) | NF (dB) | balance, model (dB) | balance, transistors (dB) |
 |---|---|---|---|---|
-| 0 | 13.27 | 5.04 | -0.46 | -0.45 |
-| 1 | 13.40 | 4.99 | -0.33 | -0.32 |
-| 2 | 13.52 | 4.94 | -0.21 | -0.20 |
-| 3 | 13.65 | 4.89 | -0.08 | -0.07 |
-| 4 | 13.81 | 4.83 | +0.08 | +0.09 |
-| 5 | 13.94 | 4.80 | +0.20 | +0.21 |
-| 6 | 14.05 | 4.76 | +0.32 | +0.33 |
-| 7 | 14.17 | 4.73 | +0.43 | +0.44 |
-| 8 | 14.28 | 4.70 | +0.55 | +0.56 |
-| 9 | 14.38 | 4.68 | +0.64 | +0.66 |
-| 10 | 14.48 | 4.66 | +0.74 | +0.75 |
-| 11 | 14.57 | 4.65 | +0.83 | +0.84 |
-| 12 | 14.67 | 4.63 | +0.92 | +0.94 |
-| 13 | 14.74 | 4.62 | +0.99 | +1.00 |
-| 14 | 14.80 | 4.62 | +1.04 | +1.05 |
-| 15 | 14.84 | 4.61 | +1.08 | +1.10 |
+| 0 | 14.18 | 4.65 | -0.72 | -0.69 |
+| 1 | 14.40 | 4.57 | -0.49 | -0.47 |
+| 2 | 14.60 | 4.49 | -0.28 | -0.25 |
+| 3 | 14.83 | 4.42 | -0.04 | -0.02 |
+| 4 | 15.12 | 4.33 | +0.25 | +0.28 |
+| 5 | 15.34 | 4.27 | +0.48 | +0.50 |
+| 6 | 15.55 | 4.21 | +0.71 | +0.73 |
+| 7 | 15.78 | 4.16 | +0.94 | +0.96 |
+| 8 | 16.02 | 4.11 | +1.19 | +1.21 |
+| 9 | 16.24 | 4.07 | +1.42 | +1.43 |
+| 10 | 16.45 | 4.03 | +1.63 | +1.66 |
+| 11 | 16.66 | 3.99 | +1.85 | +1.88 |
+| 12 | 16.94 | 3.95 | +2.14 | +2.16 |
+| 13 | 17.14 | 3.93 | +2.34 | +2.37 |
+| 14 | 17.33 | 3.90 | +2.54 | +2.56 |
+| 15 | 17.51 | 3.88 | +2.72 | +2.75 |
 
-The lowest NF is at code 15 (4.61 dB), and the model's balance turns positive at code 4. The model's balance is within 0.02 dB of the transistors' at every code, with 0 reversals in the model and 0 on the transistors. At the reset code the model gives NF 4.70 dB against 4.71 dB from .noise on the transistors, and gain within 0.024 dB of S21 at codes 0, 8 and 15.
+The lowest NF is at code 15 (3.88 dB), and the model's balance turns positive at code 4. The model's balance is within 0.03 dB of the transistors' at every code, with 0 reversals in the model and 0 on the transistors. At the reset code the model gives NF 4.11 dB against 4.12 dB from .noise on the transistors, and gain within 0.129 dB of S21 at codes 0, 8 and 15.
