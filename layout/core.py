@@ -83,7 +83,7 @@ def number(text):
 
 def read_subckt(path, name):
     lines, inside, ports = [], False, []
-    text = open(path).read().replace("\n+", " ")
+    text = open(path, encoding="utf-8").read().replace("\n+", " ")
     for line in text.splitlines():
         words = line.split(";")[0].split()
         if not words or words[0].startswith("*"):
