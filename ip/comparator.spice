@@ -19,8 +19,8 @@ XCK2N clkd clkb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ; drives the latch tail a
 * switches' channel charge.
 
 * stage 1
-XC1P inp g1p cap_cmim w=14.1u l=14.1u ; 300 fF, divides the switch charge
-XC1N inn g1n cap_cmim w=14.1u l=14.1u ; 300 fF, divides the switch charge
+XC1P inp g1p cap_cmim w=8u l=8u ; 100 fF, settles through the detector output within the auto-zero phase
+XC1N inn g1n cap_cmim w=8u l=8u ; 100 fF, as XC1P
 XM1P x1n g1p s1 vss sg13_lv_nmos w=8u l=0.5u ng=2 ; weak inversion at 2.5 uA, gain about 5 with the load
 XM1N x1p g1n s1 vss sg13_lv_nmos w=8u l=0.5u ng=2 ; matches XM1P
 XT1 s1 bdet vss vss sg13_lv_nmos w=1u l=1u ng=1 ; 5 uA tail

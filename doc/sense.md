@@ -19,7 +19,7 @@ The tone side drains into 120 kohm and 140 fF. A pMOS source from bdet supplies 
 
 ## Comparator and auto-zero
 
-The comparator has four resistively loaded nMOS stages in front of a StrongARM latch. Each stage has coupling capacitors at its inputs (300 fF at the first, 100 fF after that) and a gain of about 5. While az is high, detector A sits on the y tap with detector B, and each preamplifier input device is closed into a diode by a pMOS switch. The first stage's capacitors then hold the difference of the two detector outputs plus the stage's own offset. Each later stage stores the output of the one before it in the same phase. Stage residues cancel down the chain, and what remains at the input is the last stage's offset divided by about 50 and the latch offset divided by about 270. Half-size dummy switches take back the channel charge when az falls, and the first stage uses the smallest switches because its charge mismatch reaches the input undivided.
+The comparator has four resistively loaded nMOS stages in front of a StrongARM latch. Each stage has 100 fF coupling capacitors at its inputs and a gain of about 5. The first stage's capacitors charge from the detector outputs, which sit behind about 120 kohm, so they are kept small enough to settle within the two auto-zero cycles. With 300 fF there, the stored difference fell short of the detectors' mismatch offset (up to about 80 mV) by a few percent, and the latched code moved by up to six codes with it (doc/failures/search-mismatch.md). While az is high, detector A sits on the y tap with detector B, and each preamplifier input device is closed into a diode by a pMOS switch. The first stage's capacitors then hold the difference of the two detector outputs plus the stage's own offset. Each later stage stores the output of the one before it in the same phase. Stage residues cancel down the chain, and what remains at the input is the last stage's offset divided by about 50 and the latch offset divided by about 270. Half-size dummy switches take back the channel charge when az falls, and the first stage uses the smallest switches because its charge mismatch reaches the input undivided.
 
 When az falls, detector A moves to the dn tap and the first stage sees only the change of the detector difference since auto-zero. q reads 1 when the y envelope times its tap gain exceeds the dn envelope times its tap gain. The latch regenerates on the rising edge of clk, q settles within 1 ns at every corner, and an SR latch holds it until the next rising edge. Its inputs are buffered by equal inverters, because loading the latch outputs with the SR gates directly made the latch favour its previous decision. az forces q low.
 
