@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each row below is a case that failed the plan, what was changed, and the run that covers it now. Rows 13 to 15 came from a second reading of the plan and the specification, and row 16 from a change of the plan in the first circuit. Rows 17 to 21 are the second review's findings, and rows 22 to 24 came from the revised circuit. The figures in rows 1 to 16 are those of the first circuit and those in rows 17 to 26 of revision 2. Its drain resistors (row 3 and 5) are now 810 ohm, and its pair bias (row 2) was replaced as row 22 describes. Row 25 is a cause from the plan's revision table, and row 26 came from the model's block runs. Rows 27 to 35 are the causes of the plan's third revision and the third review's findings 3.1 to 3.5, with this revision's figures. Where a run is named, its figures are in `Records of this revision`_.
+The plan was reviewed against the specification before design work, by working concrete cases through it at the worst corner. Each row below is a case that failed the plan, what was changed, and the run that covers it now. Rows 13 to 15 came from a second reading of the plan and the specification, and row 16 from a change of the plan in the first circuit. Rows 17 to 21 are the second review's findings, and rows 22 to 24 came from the revised circuit. The figures in rows 1 to 16 are those of the first circuit and those in rows 17 to 26 of revision 2. Its drain resistors (row 3 and 5) are now 810 ohm, and its pair bias (row 2) was replaced as row 22 describes. Row 25 is a cause from the plan's revision table, and row 26 came from the model's block runs. Rows 27 to 35 are the causes of the plan's third revision and the third review's findings 3.1 to 3.5, with this revision's figures, and row 36 came from its trim run. Where a run is named, its figures are in `Records of this revision`_.
 
 .. list-table::
    :header-rows: 1
@@ -187,6 +187,11 @@ The plan was reviewed against the specification before design work, by working c
      - none, since the trim row is out of reach
      - The DAC keeps its constant ratio of 1.075 a code. With one CS finger per mirror unit (1:32) gm3 now spans 1.99:1 at tt, and its least step is 3.9 % at tt and 2.6 % at ss_hot, which settles row 26.
      - bench model (gm3_span, row gm3_steps)
+   * - 36
+     - With mismatch the detector outputs differ by up to about 80 mV before auto-zero, and the comparator's first coupling capacitors (300 fF behind about 120 kohm) did not settle within the two auto-zero cycles, so the latched code moved by up to six codes with the detectors' offset and 9 of 20 trim samples ended with fail set (found in this revision's CI run).
+     - blocks the screen at every corner
+     - 100 fF on the first stage. The searches now latch one code above each sample's AC balance, and the samples that still fail sit at the top of the range at the slow corners, where the amplifier's own mismatch moves the balance past code 15 (doc/failures/search-mismatch.md).
+     - bench trim with its samples at every corner
 
 Records of this revision
 ------------------------
