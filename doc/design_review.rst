@@ -199,7 +199,7 @@ Records of this revision
 The benches simulate the extracted core (Magic's netlist with its fingers merged) and the schematic of every other cell. The figures below come from single bench runs (`signoff sim signoff/frovane.toml BENCH --corner CORNER`) unless another run is named.
 
 NF against code (rows 7, 19 and 34)
-   From bench trim in the CI run of revision 3 (commit 36eb076), tt sample 1, extracted core. NF at 2.4 GHz falls from 5.59 dB at code 0 to 4.63 dB at code 15, by 0.04 to 0.09 dB a code, so the lowest-NF code is 15, as it is in every trimmed sample at every corner (build/signoff/frovane/spec/trim/\*/nf_by_code.txt).
+   From bench trim in the CI run of revision 3 (commit 88471ae), tt sample 1, extracted core. NF at 2.4 GHz falls from 5.59 dB at code 0 to 4.63 dB at code 15, by 0.04 to 0.09 dB a code, so the lowest-NF code is 15, as it is in every trimmed sample at every corner (build/signoff/frovane/spec/trim/\*/nf_by_code.txt).
 
 Common-gate pair at ss_cold (rows 2 and 22)
    From bench oppoint. The pair's nMOS carries 158 uA and its pMOS 152 uA at ss_cold, against 216 and 221 uA at tt, which is 73 % and 69 %.
@@ -208,4 +208,4 @@ Search with test_en held low (row 10)
    From benches/func.py --test-level 0 at tt on the first circuit, run by hand in a folder prepared as signoff prepares one. The controller came out of reset and never started: the bench printed done 0, fail 0 and code 8 (the reset code) and no gain or noise figure, and exited 0. It was not repeated on this revision.
 
 Detector difference at each strobe (rows 11 and 20)
-   From bench func at tt in the CI run of revision 3. The controller latched code 7 with done 1 and fail 0, and the detector difference (dn detector less y detector) at the five strobes was -0.582, -1.394, -1.072, -0.591 and -0.570 mV. The tone gain at that code was 14.3 dB.
+   From bench func at tt in the CI run of revision 3 (commit 88471ae). The controller latched code 7 with done 1 and fail 0, and the detector difference (dn detector less y detector) at the five strobes was -0.591, -1.404, -1.079, -0.597 and -0.577 mV. The tone gain at that code was 14.3 dB.

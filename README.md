@@ -16,7 +16,7 @@ A production test mode sets the trim from one 2.4 GHz tone without RF probing. T
 
 ## Results
 
-The core (cg_stage, feedforward, cs_stage, combiner) is drawn by layout/core.py and every bench simulates its extraction by Magic, capacitance only, with its parallel fingers merged back into devices of at most 12 fingers (doc/failures/extracted-fingers.md). The other cells are simulated from their schematics. The figures come from the CI run of this revision (`.ci/run`, which calls `make test`) on a clean clone of commit 36eb076 on this machine on 2026-12-24. The trim row runs five mismatch samples at each corner. Rows not met stand on signoff/pending with their reasons. The datasheet (doc/datasheet.md) gives every row at every corner.
+The core (cg_stage, feedforward, cs_stage, combiner) is drawn by layout/core.py and every bench simulates its extraction by Magic, capacitance only, with its parallel fingers merged back into devices of at most 12 fingers (doc/failures/extracted-fingers.md). The other cells are simulated from their schematics. The figures come from the CI run of this revision (`.ci/run`, which calls `make test`) on a clean clone of commit 88471ae on this machine on 2026-12-24. The trim row runs five mismatch samples at each corner. Rows not met stand on signoff/pending with their reasons. The datasheet (doc/datasheet.md) gives every row at every corner.
 
 | Row | tt | Worst corner | Limit | Source | Status |
 |---|---|---|---|---|---|
@@ -24,7 +24,7 @@ The core (cg_stage, feedforward, cs_stage, combiner) is drawn by layout/core.py 
 | Noise figure, greatest over 1 to 5 GHz, latched code | 6.67 dB | 7.70 dB, ss_hot | at most 5 dB | extracted core, bench func | missed |
 | S11, greatest over 1 to 5 GHz | -11.9 dB | -9.7 dB, ss_cold | at most -7 dB | extracted core, bench sparam | met |
 | IIP3, two tones at 2.35 and 2.45 GHz | -7.67 dBm | -8.71 dBm, ss_hot | at least -12 dBm | extracted core, bench iip3 | met |
-| Latched code against the lowest-NF code, with mismatch | 4 to 6 codes | 9 of 20 samples with fail set | at most 1 code | extracted core, bench trim | out of reach (recorded in the specification's limits) |
+| Latched code against the lowest-NF code, with mismatch | 1 to 11 codes | 4 of 20 samples with fail set | at most 1 code | extracted core, bench trim | out of reach (recorded in the specification's limits) |
 | Bias settled after a 100 ns supply ramp | 414 ns | 646 ns, ss_cold | at most 1000 ns | extracted core, bench startup | met |
 | Supply power, reset code | 15.2 mW | (tt only) | at most 30 mW | extracted core, bench power | met |
 | Whole circuit at 2.4 GHz: search, latched code, tone gain | 14.3 dB, code 7 | 13.0 dB, ss_hot | at least 10 dB | extracted core, bench func | met |
@@ -49,7 +49,7 @@ The project's own rows, from the same run:
 | Least rise of gm3 a code | 3.9 % | 2.6 %, ss_hot | at least 1 % | model's block runs on the extracted core, bench model | met |
 | Drawn core's supply current (signoff/core.toml) | in window | in window at ss_cold and ff_cold | schematic figure within 25 % | extracted core, bench core_dc | met |
 
-The search ends with done 1 and fail 0 at every corner (codes 7, 12, 11 and 3 at tt, ss_cold, ss_hot and ff_cold). With mismatch the latched code scatters over the range, and 9 of the 20 trim samples end with fail set at code 0 or 15 (doc/failures/search-mismatch.md). Only one trimmed sample (ss_hot sample 5, code 14) lies within one code of its lowest-NF code, which is code 15 in every sample. The core's own run (`signoff run signoff/core.toml`) ends SIGNOFF PASS core: DRC clean, LVS matched, and its planted layout fault caught by LVS. The pair's nMOS keeps its body on vss, since its own DC source leaves it enough headroom, so the drawn core holds no isolated p-well. The output follower's isolated p-well sits in the buffer, which is not drawn yet.
+The search ends with done 1 and fail 0 at every corner (codes 7, 12, 11 and 3 at tt, ss_cold, ss_hot and ff_cold). With mismatch each sample latches one code above its own balance, and 4 of the 20 trim samples end with fail set at code 15 at the slow corners, where the amplifier's mismatch moves the balance past the top of the range (doc/failures/search-mismatch.md). Only one trimmed sample (tt sample 4, code 14) lies within one code of its lowest-NF code, which is code 15 in every sample. The core's own run (`signoff run signoff/core.toml`) ends SIGNOFF PASS core: DRC clean, LVS matched, and its planted layout fault caught by LVS. The pair's nMOS keeps its body on vss, since its own DC source leaves it enough headroom, so the drawn core holds no isolated p-well. The output follower's isolated p-well sits in the buffer, which is not drawn yet.
 
 Revision 3 gave each CS gate 4 pF with its bottom plate on the gate and a cascode on both halves, which raised the CS stage's share of v(x) to 0.88 to 0.96 and cut C(y) to 331 to 355 fF on the extracted core. Against revision 2 the least S21 rose at tt and ff_cold (7.64 to 8.14 dB and 8.66 to 9.66 dB) but not at the slow corners (5.42 to 5.16 dB at ss_cold, 5.88 to 5.83 dB at ss_hot), and the worst NF fell by 0.77, 0.33, 0.72 and 0.73 dB at tt, ss_cold, ss_hot and ff_cold. The bound at ss_cold, each factor measured, is in doc/failures/gain-rolloff.md.
 
@@ -85,7 +85,7 @@ The second builds everything from source and runs the tests: the measurement cod
 
     make test
 
-Both commands install the Python packages they import (numpy, pytest) when they are missing. CI runs `.ci/run`, which also installs missing Debian packages (make, python3, ngspice, iverilog, klayout), stops with a message when the PDK, the OpenROAD flow (`$FLOW_HOME` with its Yosys and OpenROAD) or `signoff` is missing, and then calls `make test`. The CI run of this revision took 23 minutes (1398 s) on 8 cores, most of it in the 24 searches of the func and trim benches (doc/failures/search-duration.md).
+Both commands install the Python packages they import (numpy, pytest) when they are missing. CI runs `.ci/run`, which also installs missing Debian packages (make, python3, ngspice, iverilog, klayout), stops with a message when the PDK, the OpenROAD flow (`$FLOW_HOME` with its Yosys and OpenROAD) or `signoff` is missing, and then calls `make test`. The CI run of this revision took 1522 s on 8 cores, 22 s over the 25-minute aim, most of it in the 24 searches of the func and trim benches, about six minutes each (doc/failures/search-duration.md).
 
 Outside CI:
 

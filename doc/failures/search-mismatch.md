@@ -8,4 +8,4 @@ The latched code follows the detectors' own output offset. With the taps of this
 
 The cause is the auto-zero's settling. The first preamplifier stage's coupling capacitors were 300 fF and charge from a detector output of about 120 kohm, a time constant near 50 ns against two 100 ns auto-zero cycles. The stored difference then falls short of the detector offset by a few percent, which is several codes at 78 mV, and it keeps creeping during the decisions in the direction of the offset.
 
-Fix: 100 fF on the first stage, as on the others. With the taps of this revision and the same five seeds, bench trim (on a copy, before the commit that carries the change) latched 4, 6, 11, 14 and 6 at tt, one code above the AC crossings 3.0, 5.3, 10.6, 13.6 and 5.0 of each sample, and all five searches ended with fail 0. At ss_cold it latched 10, 12 and 9 and ended twice at code 15, at ss_hot 9, 10 and 11 and twice at code 15, and at ff_cold 1, 2, 8, 12 and 3, so 16 of the 20 samples pass the screen, against 11 before. The four that fail sit at the top of the range at the slow corners, where the amplifier's own mismatch moves the balance by about five codes on top of the corner's 11.5. Covering that needs a wider DAC range, which the plan's third review ties to switching CS width at constant density (finding 3.5). The standalone sense bench still makes 2 wrong decisions of 5 with the smaller capacitors, so its miss is not this one.
+Fix: 100 fF on the first stage, as on the others. With the taps of this revision and the same five seeds, bench trim (on a copy, before the commit that carries the change) latched 4, 6, 11, 14 and 6 at tt, one code above the AC crossings 3.0, 5.3, 10.6, 13.6 and 5.0 of each sample, and all five searches ended with fail 0. At ss_cold it latched 10, 12 and 9 and ended twice at code 15, at ss_hot 9, 10 and 11 and twice at code 15, and at ff_cold 1, 2, 8, 12 and 3, so 16 of the 20 samples pass the screen, against 11 before. The CI run of commit 88471ae, which carries the change, gave the same codes. The four that fail sit at the top of the range at the slow corners, where the amplifier's own mismatch moves the balance by about five codes on top of the corner's 11.5. Covering that needs a wider DAC range, which the plan's third review ties to switching CS width at constant density (finding 3.5). The standalone sense bench still makes 2 wrong decisions of 5 with the smaller capacitors, so its miss is not this one.

@@ -26,13 +26,13 @@ The NF minimum is also too flat to aim at. The CS sweep of this revision (doc/cs
 
 The test mode itself works. The y tap is now 15 fF, which puts the balance near code 6 at tt, 11.5 at ss_cold, 10 at ss_hot and 3 at ff_cold (bench balance), and the search latches codes 7, 12, 11 and 3 with done 1 and fail 0 (bench func at each corner). The balance rises at every code step at every corner, by at least 0.17 dB a code except at ss_hot, where the top step gives 0.093 dB.
 
-NF at 2.4 GHz against the code in the CI run of this revision (bench trim, commit 36eb076, extracted core, the first trimmed sample at each corner), in dB at codes 0, 4, 8, 12 and 15:
+NF at 2.4 GHz against the code in the CI run of this revision (bench trim, commit 88471ae, extracted core, sample 1 at each corner), in dB at codes 0, 4, 8, 12 and 15:
 
 | Corner, sample | code 0 | code 4 | code 8 | code 12 | code 15 | latched |
 |---|---|---|---|---|---|---|
-| tt, 1 | 5.59 | 5.25 | 4.98 | 4.75 | 4.63 | 9 |
-| ss_cold, 4 | 6.22 | 5.77 | 5.39 | 5.03 | 4.81 | 12 |
-| ss_hot, 1 | 6.97 | 6.53 | 6.20 | 5.95 | 5.85 | 7 |
-| ff_cold, 1 | 4.44 | 4.19 | 4.00 | 3.84 | 3.75 | 5 |
+| tt, 1 | 5.59 | 5.25 | 4.98 | 4.75 | 4.63 | 4 |
+| ss_cold, 1 | 6.10 | 5.58 | 5.15 | 4.74 | 4.51 | 10 |
+| ss_hot, 1 | 6.97 | 6.53 | 6.20 | 5.95 | 5.85 | 9 |
+| ff_cold, 1 | 4.44 | 4.19 | 4.00 | 3.84 | 3.75 | 1 |
 
-NF falls at every step of every trimmed sample, so the lowest-NF code is 15 throughout. The best figure of the row is one code (ss_hot sample 5, latched 14). Nine of the 20 samples end with fail set (doc/failures/search-mismatch.md).
+NF falls at every step of every trimmed sample, so the lowest-NF code is 15 throughout. The best figure of the row is one code (tt sample 4, latched 14). Four of the 20 samples end with fail set at code 15 (doc/failures/search-mismatch.md).
