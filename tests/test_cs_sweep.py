@@ -82,3 +82,16 @@ XMb bk bn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
     assert "XMn0 y ng vss vss sg13_lv_nmos w=36u l=0.13u ng=18 rfmode=1" in scaled
     assert "XMb bk bn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1" in scaled
     assert "w=12u l=0.13u ng=6" in cs_sweep.scaled_cell(cell, 0.5)
+
+
+def test_header_reads_the_corner_from_the_limits():
+    head, _, _ = cs_sweep.header("ss_hot")
+    assert "cornerMOSlv.lib mos_ss" in head and "cornerRES.lib res_wcs" in head and "cornerCAP.lib cap_wcs" in head
+    assert ".temp 105" in head and ".param vdd=1.08" in head
+    head, _, _ = cs_sweep.header("tt")
+    assert "cornerRES.lib res_typ" in head and ".temp 27" in head and ".param vdd=1.2" in head
+
+
+def test_header_refuses_an_unknown_corner():
+    with pytest.raises(cs_sweep.SweepError, match="no corner nocorner"):
+        cs_sweep.header("nocorner")
