@@ -20,3 +20,7 @@ The search deck now sets `xtrtol=7`, which keeps the default trtol with the d_co
 | trtol 7, 1.4 us | 4.8 | 6 | 13.002 | -0.581, -1.276, -0.940, -0.418, -0.588 |
 
 The code and the gain hold. The strobe figures move by up to 0.28 mV. They sample the detector outputs at one instant, so we take the change to be the tone's ripple on those outputs seen on another time grid, but this was not checked further. The rows use the comparator's decisions, through the code, and not these figures. The runs were made by `signoff sim signoff/frovane.toml func --corner tt -j 1` on this machine, one for each deck.
+
+## Revision 3
+
+The revision 3 core has more devices in its extraction (the CS pMOS cascodes, the larger coupling capacitors and their wiring), and one search now takes about six minutes on a loaded machine. The CI run of commit 88471ae took 1522 s and a later run of the same benches 1614 s on 8 cores, over the 25-minute aim. Giving the flow and model benches a minutes setting, in the hope that the run would start them beside the searches, changed nothing (the flow still started after the searches), so it was taken out again. Not mended yet.
