@@ -28,4 +28,4 @@ The bound at ss_cold, each factor from the node record (doc/node_record.md, extr
 - abs(v(out)/v(y)) is 0.72. The follower's body is on its source already, and a 20 % narrower follower moved S21 by +0.2 dB at tt and ss_cold but left its sink with no room at ss_hot.
 - gm_eff is 24.4 mS. The CS stage delivers 24.8 mS of it on the schematic, because at ss_cold the DAC's reference gives the CS stage 52 % less current at the reset code than at tt, and the common-gate path adds only about 4 mS at 5 GHz, where dn lags x by 68 degrees and the boost sits 40 degrees from inversion.
 
-Ten dB at ss_cold with the other three factors as they are needs gm_eff of about 38 mS, 57 % more, which is the tt figure. The plan keeps the CS stage on the DAC's reference, so its drift is what the trim removes, and at the latched code (12 at ss_cold) the schematic gives 7.3 dB at 5 GHz, still short. With C(y) at the 250 fF that the devices listed above leave room for, 31 mS would do, so the next levers are a smaller CS cascode drain on y and a common-gate path that holds its phase to 5 GHz. Levers measured in this attempt on the schematic, S21 at 5 GHz at tt unless stated: pMOS cascode with the 4 pF coupling and the resized CS stage +0.5 dB (+0.15 at ss_hot, 0 at ss_cold); combiner pMOS at 1.7 times its density +0.23 dB (+0.15 at ss_hot); the pi re-tuned over 1.2 to 1.7 nH and 0.1 to 0.4 pF within ±0.1 dB; a feedforward load that raises the boost from 1.4 to 1.7 -0.2 dB (the match takes back what the drains gain); the fixed load at y 20 % lower -0.25 dB at 5 GHz and -0.7 dB at 2.4 GHz. The row stays on the pending list with this bound.
+The stack does not bind at ss_cold: every stacked device keeps 39 mV or more above VDSsat there at codes 0, 8 and 15 (doc/node_record.md, Stack margins), so more CS current at the reset code would fit. Ten dB at ss_cold with the other three factors as they are needs gm_eff of about 38 mS, 57 % more, which is the tt figure. The plan keeps the CS stage on the DAC's reference, so its drift is what the trim removes, and at the latched code (12 at ss_cold) the schematic gives 7.3 dB at 5 GHz, still short. With C(y) at the 250 fF that the devices listed above leave room for, 31 mS would do, so the next levers are a smaller CS cascode drain on y and a common-gate path that holds its phase to 5 GHz. Levers measured in this attempt on the schematic, S21 at 5 GHz at tt unless stated: pMOS cascode with the 4 pF coupling and the resized CS stage +0.5 dB (+0.15 at ss_hot, 0 at ss_cold); combiner pMOS at 1.7 times its density +0.23 dB (+0.15 at ss_hot); the pi re-tuned over 1.2 to 1.7 nH and 0.1 to 0.4 pF within ±0.1 dB; a feedforward load that raises the boost from 1.4 to 1.7 -0.2 dB (the match takes back what the drains gain); the fixed load at y 20 % lower -0.25 dB at 5 GHz and -0.7 dB at 2.4 GHz. The row stays on the pending list with this bound.
