@@ -85,7 +85,7 @@ The second builds everything from source and runs the tests: the measurement cod
 
     make test
 
-Both commands install the Python packages they import (numpy, pytest) when they are missing. CI runs `.ci/run`, which also installs missing Debian packages (make, python3, ngspice, iverilog, klayout), stops with a message when the PDK, the OpenROAD flow (`$FLOW_HOME` with its Yosys and OpenROAD) or `signoff` is missing, and then calls `make test`. The CI run of this revision took 1522 s on 8 cores (commit 88471ae), and a later run of the same benches 1614 s, over the 25-minute aim. Most of it goes to the 24 searches of the func and trim benches, about six minutes each with this core against 4.8 minutes with the last one (doc/failures/search-duration.md).
+Both commands install the Python packages they import (numpy, pytest) when they are missing. CI runs `.ci/run`, which also installs missing Debian packages (make, python3, ngspice, iverilog, klayout), stops with a message when the PDK, the OpenROAD flow (`$FLOW_HOME` with its Yosys and OpenROAD) or `signoff` is missing, and then calls `make test`. The CI runs of this revision took 1522 s (commit 88471ae), 1614 s and 1501 s (commit 2214d0f) on 8 cores, at or over the 25-minute aim. Most of it goes to the 24 searches of the func and trim benches, about six minutes each with this core against 4.8 minutes with the last one (doc/failures/search-duration.md).
 
 Outside CI:
 

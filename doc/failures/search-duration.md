@@ -23,4 +23,4 @@ The code and the gain hold. The strobe figures move by up to 0.28 mV. They sampl
 
 ## Revision 3
 
-The revision 3 core has more devices in its extraction (the CS pMOS cascodes, the larger coupling capacitors and their wiring), and one search now takes about six minutes on a loaded machine. The CI run of commit 88471ae took 1522 s and a later run of the same benches 1614 s on 8 cores, over the 25-minute aim. Giving the flow and model benches a minutes setting, in the hope that the run would start them beside the searches, changed nothing (the flow still started after the searches), so it was taken out again. Not mended yet.
+The revision 3 core has more devices in its extraction (the CS pMOS cascodes, the larger coupling capacitors and their wiring), and one search now takes about six minutes on a loaded machine. The CI run of commit 88471ae took 1522 s, and two later runs of the same benches 1614 s and 1501 s (commit 2214d0f) on 8 cores, at or over the 25-minute aim. Giving the flow and model benches a minutes setting, in the hope that the run would start them beside the searches, changed nothing (the flow still started after the searches), so it was taken out again. Not mended yet.
