@@ -55,7 +55,7 @@ XMF1 bff bff vss vss sg13_lv_nmos w=2u l=0.13u        ; one feedforward finger, 
 XMC0 bcombn iref vdd vdd sg13_lv_pmos w=20u l=1u ng=10   ; 50 uA
 XMC1 bcombn bcombn vss vss sg13_lv_nmos w=0.57u l=0.13u  ; 1:10 to the combiner nMOS, 0.5 mA
 XMC2 bcombp bcombn vss vss sg13_lv_nmos w=0.57u l=0.13u  ; 1:1 copy for the pMOS side
-XMC3 bcombp bcombp vdd vdd sg13_lv_pmos w=0.8u l=0.13u     ; 1:12 to the combiner pMOS, its density
+XMC3 bcombp bcombp vdd vdd sg13_lv_pmos w=0.8u l=0.13u     ; 1:15 in width to the combiner pMOS, 0.58 mA at tt
 XMO0 bbuf iref vdd vdd sg13_lv_pmos w=40u l=1u ng=20  ; 100 uA
 XMO1 bbuf bbuf vss vss sg13_lv_nmos w=1.6u l=0.25u    ; 1:70 to the buffer sink, same L so the ratio holds over corners
 XMD0 bdet iref vdd vdd sg13_lv_pmos w=4u l=1u ng=2    ; 10 uA
