@@ -192,6 +192,11 @@ The plan was reviewed against the specification before design work, by working c
      - blocks the screen at every corner
      - 100 fF on the first stage. The searches now latch one code above each sample's AC balance, and the samples that still fail sit at the top of the range at the slow corners, where the amplifier's own mismatch moves the balance past code 15 (doc/failures/search-mismatch.md).
      - bench trim with its samples at every corner
+   * - 37
+     - The detectors' device noise is larger than the change of their difference from one code to the next, and the transient search leaves it out.
+     - blocks repeatable trim
+     - None; stated in the datasheet's Operating limits.
+     - no bench
 
 Records of this revision
 ------------------------

@@ -49,7 +49,7 @@ The project's own rows, from the same run:
 | Least rise of gm3 a code | 3.9 % | 2.6 %, ss_hot | at least 1 % | model's block runs on the extracted core, bench model | met |
 | Drawn core's supply current (signoff/core.toml) | in window | in window at ss_cold and ff_cold | schematic figure within 25 % | extracted core, bench core_dc | met |
 
-The search ends with done 1 and fail 0 at every corner (codes 7, 12, 11 and 3 at tt, ss_cold, ss_hot and ff_cold). With mismatch each sample latches one code above its own balance, and 4 of the 20 trim samples end with fail set at code 15 at the slow corners, where the amplifier's mismatch moves the balance past the top of the range (doc/failures/search-mismatch.md). Only one trimmed sample (tt sample 4, code 14) lies within one code of its lowest-NF code, which is code 15 in every sample. The core's own run (`signoff run signoff/core.toml`) ends SIGNOFF PASS core: DRC clean, LVS matched, and its planted layout fault caught by LVS. The pair's nMOS keeps its body on vss, since its own DC source leaves it enough headroom, so the drawn core holds no isolated p-well. The output follower's isolated p-well sits in the buffer, which is not drawn yet.
+In the transient, which has no device noise, the search ends with done 1 and fail 0 at every corner (codes 7, 12, 11 and 3 at tt, ss_cold, ss_hot and ff_cold). With mismatch each sample latches one code above its own balance, and 4 of the 20 trim samples end with fail set at code 15 at the slow corners, where the amplifier's mismatch moves the balance past the top of the range (doc/failures/search-mismatch.md). Only one trimmed sample (tt sample 4, code 14) lies within one code of its lowest-NF code, which is code 15 in every sample. The core's own run (`signoff run signoff/core.toml`) ends SIGNOFF PASS core: DRC clean, LVS matched, and its planted layout fault caught by LVS. The pair's nMOS keeps its body on vss, since its own DC source leaves it enough headroom, so the drawn core holds no isolated p-well. The output follower's isolated p-well sits in the buffer, which is not drawn yet.
 
 Revision 3 gave each CS gate 4 pF with its bottom plate on the gate and a cascode on both halves, which raised the CS stage's share of v(x) to 0.88 to 0.96 and cut C(y) to 331 to 355 fF on the extracted core. Against revision 2 the least S21 rose at tt and ff_cold (7.64 to 8.14 dB and 8.66 to 9.66 dB) but not at the slow corners (5.42 to 5.16 dB at ss_cold, 5.88 to 5.83 dB at ss_hot), and the worst NF fell by 0.77, 0.33, 0.72 and 0.73 dB at tt, ss_cold, ss_hot and ff_cold. The bound at ss_cold, each factor measured, is in doc/failures/gain-rolloff.md.
 

@@ -94,7 +94,7 @@ The rows that are not met yet, and the other open items, with their reasons as s
 
 <!-- end of the generated performance table -->
 
-A trim sample without a value is one whose search ended with fail set, so the part was screened and not trimmed. Four of the 20 samples ended that way, all at code 15 at the slow corners, where the amplifier's mismatch moves the balance past the top of the DAC's range (doc/failures/search-mismatch.md). The trim row is out of reach in this architecture, as the specification's limits record: the search latches the code at which the two detectors balance, but the noise figure at 2.4 GHz keeps falling to the top of the range (its least is at code 15 in every trimmed sample), so the lowest-noise code and the balanced code are several codes apart in all but one sample (doc/failures/trim-sensitivity.md). The gain and noise figure rows are not met either, for the reasons in the table above and in doc/failures/. The crossings of the supply, temperature and passive corners are in doc/crossings.md.
+A trim sample without a value is one whose search ended with fail set, so the part was screened and not trimmed. Four of the 20 samples ended that way, all at code 15 at the slow corners, where the amplifier's mismatch moves the balance past the top of the DAC's range (doc/failures/search-mismatch.md). The trim row is out of reach in this architecture, as the specification's limits record: without device noise, the search latches the code at which the two detectors balance, but the noise figure at 2.4 GHz keeps falling to the top of the range (its least is at code 15 in every trimmed sample), so the lowest-noise code and the balanced code are several codes apart in all but one sample (doc/failures/trim-sensitivity.md). The gain and noise figure rows are not met either, for the reasons in the table above and in doc/failures/. The crossings of the supply, temperature and passive corners are in doc/crossings.md.
 
 ![S21 and S11 at the four corners](img/sparam.png)
 
@@ -136,7 +136,7 @@ A tester may also load a code by scan. Raise scan_en and shift six bits, the one
 The following are not characterised:
 
 - Input 1 dB compression. Only IIP3 and IIP2 from two -30 dBm tones are simulated.
-- The noise of the clocked sense path. ngspice has no periodic noise analysis, and its devices are silent in transient, so the search runs without device noise.
+- The search runs without device noise, because ngspice's devices are silent in transient. The detectors' device noise is larger than the change of their difference from one code to the next, so repeated searches of one part can latch codes several apart, and the fail bit is dependable only where the balance lies well outside the DAC's range.
 - Trim at ff, 1.08 V and 105 C. At that crossing the detector balance spans 1.66 dB over the 16 codes but falls on the top code step, where the CS pMOS leaves saturation (doc/crossings.md).
 - Mismatch beyond five fixed-seed samples at each corner, and the layout of the cells other than the core (buffer, bias, DAC and sense), which are simulated from their schematics with estimated wire loads.
 - Supply rejection, blocker levels outside the band, ESD and the package.
